@@ -13,8 +13,8 @@ C {ipin.sym} -500 20 0 0 {name=p5 lab=start}
 C {opin.sym} -480 60 0 0 {name=p6 lab=vin}
 C {opin.sym} -480 100 0 0 {name=p7 lab=vref}
 T {MIRRORS} -40 -140 0 0 0.4 0.4 {}
-T {Row order is the layout's: outputs at the ends, diodes in the middle,
-so both mirrors share one centroid and the row is symmetric about its axis.
+T {The layout holds the six units in two rows of three between dummies, both
+diodes on the axis and each mirror's outputs on a diagonal about the centre.
 Unit pfet_01v8_lvt W=4 L=8 keeps 0.68 V under in and ref at ss, 1.62 V, 0 C, 1.6 uA.} -40 -110 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPIN1 W=4 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
@@ -109,23 +109,3 @@ charge they kick at the start edge is the same on both sides.} 1080 280 0 0 0.25
 T {The tails are reset to vdd as well. Left floating, they creep up through N1/N2
 in subthreshold and keep a trace of the last decision, which showed as more than
 1 nA of hysteresis at 0.6 and 1.6 uA.} 1080 580 0 0 0.25 0.25 {}
-T {WIRE LOADS} -40 840 0 0 0.4 0.4 {}
-T {Wire-load estimates, 2 fF plus 0.2 fF per um of expected route.} -40 870 0 0 0.25 0.25 {}
-C {capa.sym} 0 960 0 0 {name=CWVIN m=1 value=8f}
-C {lab_pin.sym} 0 930 0 1 {name=l57 lab=vin}
-C {lab_pin.sym} 0 990 0 1 {name=l58 lab=vss}
-C {capa.sym} 160 960 0 0 {name=CWVREF m=1 value=8f}
-C {lab_pin.sym} 160 930 0 1 {name=l59 lab=vref}
-C {lab_pin.sym} 160 990 0 1 {name=l60 lab=vss}
-C {capa.sym} 320 960 0 0 {name=CWIN m=1 value=10f}
-C {lab_pin.sym} 320 930 0 1 {name=l61 lab=in}
-C {lab_pin.sym} 320 990 0 1 {name=l62 lab=vss}
-C {capa.sym} 480 960 0 0 {name=CWREF m=1 value=10f}
-C {lab_pin.sym} 480 930 0 1 {name=l63 lab=ref}
-C {lab_pin.sym} 480 990 0 1 {name=l64 lab=vss}
-C {capa.sym} 640 960 0 0 {name=CWTAIL1 m=1 value=3f}
-C {lab_pin.sym} 640 930 0 1 {name=l65 lab=tail1}
-C {lab_pin.sym} 640 990 0 1 {name=l66 lab=vss}
-C {capa.sym} 800 960 0 0 {name=CWTAIL2 m=1 value=3f}
-C {lab_pin.sym} 800 930 0 1 {name=l67 lab=tail2}
-C {lab_pin.sym} 800 990 0 1 {name=l68 lab=vss}
