@@ -32,7 +32,11 @@ mkdir -p "$(dirname "$output")"
   echo "# $title"
   echo
   echo "Made by \`scripts/record.sh $config $bench $output\` with options \`$*\`,"
-  echo "from the schematic netlists (signoff sim, one run a folder below)."
+  if grep -q '^layout *=' "$config"; then
+    echo "from the extracted core and the schematic netlists of the other blocks (signoff sim, one run a folder below)."
+  else
+    echo "from the schematic netlists (signoff sim, one run a folder below)."
+  fi
   echo
   scripts/figures.sh "$records/runs"
 } > "$output.new" || status=1
