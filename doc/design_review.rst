@@ -6,6 +6,12 @@ cases through it by hand. A second reading of the plan and the specification
 added cases 8 to 10. Nothing was simulated for the review itself; the last
 column names what now covers each case. No limit was eased.
 
+Later cases come from work on the first cut before the core was drawn. Case 11
+is the record of calib against the detector's capacitance. Its fix, the
+diode-node capacitors, changed the plan, and one further reviewer read only the
+specification and the changed plan and worked cases 12 to 16 by hand, with
+operating points of single kit devices for gm.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 34 8 30 24
@@ -111,3 +117,58 @@ column names what now covers each case. No limit was eased.
        52.5 us (code and decisions as from the operating point), and the rule
        broken: rst_n at 20 us with iref at 70 us, which ends at a wrong code
        with done high. Both are in the recorded results.
+   * - 11
+     - The threshold after trim followed the detector's capacitance: +7.39 nA
+       at ff_hot with none and -6.57 nA with 600 fF, against Crep's 300 fF.
+       The start kick pulls both diode nodes down by about 20 mV, and the part
+       not recovered at the decision depends on each node's capacitance.
+     - serious
+     - A 1 pF MIM capacitor from each diode node to vdd in quell_calsw, so the
+       fixed part dominates. The README's port table states the allowed
+       detector capacitance.
+     - ``make calib-cdet`` records calib with the detector at 0, 100, 300 and
+       600 fF at every corner on the extracted core. offset_trim in CI runs
+       at 300 fF.
+   * - 12
+     - With the diode-node capacitors each node settles about twice as
+       slowly (360 ns at 1 uA, 500 ns at 0.6 uA, ff_hot). Under one
+       comparison a bit, a 128 nA trial step leaves 3.6 nA (1 uA) to 5.9 nA
+       (0.6 uA) at the next decision, enough to keep bit 5 wrongly when the
+       residual lies within a few nA of the trial level.
+     - minor under five votes
+     - None. Each trim decision is the majority of five comparisons at one
+       trial code, and only the first of them sees the partly settled node
+       (at most 0.3 nA by hand).
+     - offset_trim over 20 samples at every corner on the extracted core.
+   * - 13
+     - At the 1 MHz stretch rate start low lasts 0.5 us. The first comparison
+       after a trial step sees up to 29 nA of unsettled step, and an input
+       step of 16 nA looks 3.7 to 5.5 nA short.
+     - minor (stretch row)
+     - None beyond the five votes, whose later comparisons see the node
+       settled to 0.1 nA.
+     - offset_trim_1mhz, printed as a stretch row.
+   * - 14
+     - The calib bench's raw search moves iin by up to 128 nA between
+       comparisons, which at 1 uA and ff_hot leaves 3.6 nA at 400 kHz and
+       29 nA at 1 MHz in the reported raw offset. The trimmed search at
+       1 MHz errs by about 0.9 nA.
+     - minor
+     - None. The raw offset binds only through its sigma against 50 nA, and
+       the error of the trimmed search at 1 MHz falls on the stretch row.
+     - offset_raw_sigma, offset_trim_1mhz.
+   * - 15
+     - The input's set-up time before start rises was not stated. A -8 to
+       +8 nA step needs 1.16 time constants against 3 nA of residual offset:
+       0.58 us at 0.6 uA and ff_hot, up from 0.31 us without the capacitors.
+     - minor
+     - The README's port table asks for iin to be stable 0.6 us before start
+       rises.
+     - decide puts its steps at start fall, 1.25 us before the comparison.
+   * - 16
+     - A real-number model without the diode node's settling would be
+       optimistic at 1 MHz and for late input steps.
+     - minor
+     - The model carries first-order settling with the diode node's time
+       constant.
+     - The model bench, which is not built yet (on the pending list).

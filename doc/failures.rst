@@ -171,3 +171,47 @@ line is never reached.
 Fix: none in the design. The fault stays in as a listed miss on the pending
 list. The controller test in ``tests/logic`` runs offsets of both signs and
 fails on the same patch (10 of 38 cases), so the slip is caught there.
+
+Threshold after trim following the detector's capacitance
+---------------------------------------------------------
+
+The record of calib against the detector's capacitance printed +7.39 nA at
+ff_hot with no detector capacitance and -6.57 nA with 600 fF (raw offsets
++0.94 and -12.77 nA), where 300 fF gives about -1 nA. The cause is the kick
+at each start rise. vin and vref fall from vdd, and the channel and
+gate-drain charge of the mirror outputs pulls both diode nodes down by about
+20 mV. Each node recovers with its own capacitance over gm, about 0.8 pF of
+gates plus what hangs on the pin, and the part not yet recovered at the
+decision is a current error. Calibration sees Crep on ``in``, use sees the
+detector, so any difference between them is left after the trim.
+
+Fix: a 1 pF MIM capacitor from each diode node to vdd in quell_calsw, so
+that the fixed part dominates. The same two runs then gave +2.15 and
++0.41 nA, with the raw offset at 0.16 nA in both (signoff sim of calib at
+ff_hot on the schematic netlists, core without wire loads). With 2 pF the
+two ends agreed within 0.01 nA, but 1 pF already leaves less than 2 nA and
+costs half the area. The capacitors go to vdd because the mirror's gate
+voltage is held against its source.
+
+Start coupling unequal in the first core layout
+-----------------------------------------------
+
+The first layout gave each latch node its own metal2 track (vref, start and
+vin from the bottom up). Start then coupled 1.855 fF to vref and 1.726 fF to
+vin, and the extracted core's threshold at ss_cold was 11.1 nA, against
+-0.13 nA on the schematic (decision bench, no mismatch).
+
+Fix: vin and vref change tracks on the axis, so both run half their length
+on each track beside the same neighbours. Start couples 1.399 and 1.405 fF
+and the threshold is 2.1 nA. The remaining part is systematic and the trim
+removes it.
+
+Metal3 notches at the latch crossover
+-------------------------------------
+
+The crossover was first drawn with 0.3 um metal3 wires between via pads,
+which left notches narrower than the spacing rule: 8 errors in Magic (met3.2)
+and 2 in the kit's KLayout deck (m3.2).
+
+Fix: the crossover is drawn as rectangles as wide as the pads. Both decks
+report no errors.
