@@ -44,7 +44,7 @@ let value = v(probe_fstart)
 set fstart = "$&value"
 let value = v(vdd) / 2
 set half_vdd = "$&value"
-let value = 80 / v(probe_fstart)
+let value = 90 / v(probe_fstart)
 set tstop = "$&value"
 
 save v(out) v(start) v(rst_n) v(done) v(raw_ok) v(trim_ok) v(raw_park) v(trim_park) v(finished)

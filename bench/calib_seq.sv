@@ -3,7 +3,8 @@
 module calib_seq #(
   parameter int SETTLE    = 4,
   parameter int RAW_SPAN  = 1600,  // codes of 0.25 nA
-  parameter int TRIM_SPAN = 128
+  parameter int TRIM_SPAN = 128,
+  parameter int TRIM_HOLD = 2      // periods each trimmed level is applied
 ) (
   input  logic               clk,
   input  logic               dec,
@@ -40,6 +41,8 @@ module calib_seq #(
   logic signed [12:0] next_high;
   logic signed [12:0] span;
   logic [7:0]         count   = '0;
+  logic [1:0]         held    = '0;
+  logic               waiting;
   logic [7:0]         steps;
 
   assign span  = trimmed ? 13'(TRIM_SPAN) : 13'(RAW_SPAN);
@@ -48,6 +51,11 @@ module calib_seq #(
   // A comparator that decides 1 puts the threshold below the applied code.
   assign next_low  = dec ? low : 13'(code);
   assign next_high = dec ? 13'(code) : high;
+
+  // The diode nodes settle with up to 0.5 us, so at 1 MHz the first
+  // comparison after a level change still sees part of the previous level.
+  // The trimmed search judges each level on its last period only.
+  assign waiting = trimmed && held != 2'(TRIM_HOLD - 1);
 
   always_ff @(negedge clk) begin
     case (phase)
@@ -61,33 +69,45 @@ module calib_seq #(
 
       // END CHECKS
       CHECK_HIGH: begin
-        high_ok <= dec;
-        code    <= 12'(-span);
-        phase   <= CHECK_LOW;
+        if (waiting) held <= held + 2'd1;
+        else begin
+          held    <= '0;
+          high_ok <= dec;
+          code    <= 12'(-span);
+          phase   <= CHECK_LOW;
+        end
       end
 
       CHECK_LOW: begin
-        if (trimmed) trim_ok <= high_ok && !dec;
-        else         raw_ok  <= high_ok && !dec;
-        low   <= -span;
-        high  <= span;
-        code  <= '0;
-        count <= '0;
-        phase <= SEARCH;
+        if (waiting) held <= held + 2'd1;
+        else begin
+          held <= '0;
+          if (trimmed) trim_ok <= high_ok && !dec;
+          else         raw_ok  <= high_ok && !dec;
+          low   <= -span;
+          high  <= span;
+          code  <= '0;
+          count <= '0;
+          phase <= SEARCH;
+        end
       end
 
       // BISECTION
       SEARCH: begin
-        low   <= next_low;
-        high  <= next_high;
-        count <= count + 8'd1;
-        if (count == steps - 8'd1) begin
-          code      <= 12'(next_high);
-          raw_park  <= !trimmed;
-          trim_park <= trimmed;
-          phase     <= PARK;
-        end else begin
-          code <= 12'((next_low + next_high) >>> 1);
+        if (waiting) held <= held + 2'd1;
+        else begin
+          held  <= '0;
+          low   <= next_low;
+          high  <= next_high;
+          count <= count + 8'd1;
+          if (count == steps - 8'd1) begin
+            code      <= 12'(next_high);
+            raw_park  <= !trimmed;
+            trim_park <= trimmed;
+            phase     <= PARK;
+          end else begin
+            code <= 12'((next_low + next_high) >>> 1);
+          end
         end
       end
 

@@ -123,46 +123,50 @@ operating points of single kit devices for gm.
        The start kick pulls both diode nodes down by about 20 mV, and the part
        not recovered at the decision depends on each node's capacitance.
      - serious
-     - A 1 pF MIM capacitor from each diode node to vdd in quell_calsw, so the
-       fixed part dominates. The README's port table states the allowed
-       detector capacitance.
-     - ``make calib-cdet`` records calib with the detector at 0, 100, 300 and
-       600 fF at every corner on the extracted core. offset_trim in CI runs
-       at 300 fF.
+     - We added 1 pF from each diode node to vdd, which cut the spread to
+       0.75 nA, and took it out again for case 17. The README's port table
+       bounds the detector's capacitance instead.
+     - ``make calib-cdet`` records calib with the detector at 0, 100, 200,
+       300, 450 and 600 fF at every corner on the extracted core. offset_trim
+       in CI runs at 300 fF.
    * - 12
      - With the diode-node capacitors each node settles about twice as
-       slowly (360 ns at 1 uA, 500 ns at 0.6 uA, ff_hot). Under one
+       slowly (360 ns at 1 uA, 500 ns at 0.6 uA, ff_hot, by hand). Under one
        comparison a bit, a 128 nA trial step leaves 3.6 nA (1 uA) to 5.9 nA
        (0.6 uA) at the next decision, enough to keep bit 5 wrongly when the
        residual lies within a few nA of the trial level.
      - minor under five votes
-     - None. Each trim decision is the majority of five comparisons at one
-       trial code, and only the first of them sees the partly settled node
-       (at most 0.3 nA by hand).
+     - The capacitors were taken out (case 17). Each trim decision is the
+       majority of five comparisons at one trial code in any case.
      - offset_trim over 20 samples at every corner on the extracted core.
    * - 13
-     - At the 1 MHz stretch rate start low lasts 0.5 us. The first comparison
+     - With the capacitors, at the 1 MHz stretch rate the first comparison
        after a trial step sees up to 29 nA of unsettled step, and an input
        step of 16 nA looks 3.7 to 5.5 nA short.
      - minor (stretch row)
-     - None beyond the five votes, whose later comparisons see the node
-       settled to 0.1 nA.
+     - The capacitors were taken out (case 17).
      - offset_trim_1mhz, printed as a stretch row.
    * - 14
-     - The calib bench's raw search moves iin by up to 128 nA between
-       comparisons, which at 1 uA and ff_hot leaves 3.6 nA at 400 kHz and
-       29 nA at 1 MHz in the reported raw offset. The trimmed search at
-       1 MHz errs by about 0.9 nA.
-     - minor
-     - None. The raw offset binds only through its sigma against 50 nA, and
-       the error of the trimmed search at 1 MHz falls on the stretch row.
-     - offset_raw_sigma, offset_trim_1mhz.
+     - The calib bench's searches apply each level for one period only. The
+       review put the raw search's error at 3.6 nA at 400 kHz and 29 nA at
+       1 MHz with the capacitors. In our runs with them, thresholds a little below the
+       first trial level were read as that level: offsets after trim clustered
+       at 0.41 nA at ff_hot, and 8 of 60 runs at 1 MHz failed the trimmed
+       search's window check.
+     - serious for the measurement
+     - The trimmed search holds each level for two periods and judges the
+       last. The raw search keeps one period, because its figure binds only
+       through its sigma against 50 nA, and at 400 kHz without the
+       capacitors the node settles to 0.03 % in a period.
+     - The sequencer test in ``tests/logic`` runs a comparator that sees the
+       previous code in the first period after a change
+       (seq_lagging_comparator), which fails with one period a level.
    * - 15
      - The input's set-up time before start rises was not stated. A -8 to
-       +8 nA step needs 1.16 time constants against 3 nA of residual offset:
-       0.58 us at 0.6 uA and ff_hot, up from 0.31 us without the capacitors.
+       +8 nA step needs about 1.2 time constants against 3 nA of residual
+       offset.
      - minor
-     - The README's port table asks for iin to be stable 0.6 us before start
+     - The README's port table asks for iin to be stable 0.5 us before start
        rises.
      - decide puts its steps at start fall, 1.25 us before the comparison.
    * - 16
@@ -172,3 +176,11 @@ operating points of single kit devices for gm.
      - The model carries first-order settling with the diode node's time
        constant.
      - The model bench, which is not built yet (on the pending list).
+   * - 17
+     - With the diode-node capacitors, calib at 1 MHz ended 16 to 24 nA off
+       in 5 of 10 samples at ff_hot, against 2.2 nA at most without them.
+     - serious (stretch row, and the capacitors were the fix of case 11)
+     - The capacitors were taken out again. Case 11 is bounded by the port
+       rule on the detector's capacitance.
+     - ``signoff sim`` of calib at ff_hot, fstart 1 MHz, 10 samples, with and
+       without the capacitors; offset_trim_1mhz in CI.

@@ -185,13 +185,26 @@ gates plus what hangs on the pin, and the part not yet recovered at the
 decision is a current error. Calibration sees Crep on ``in``, use sees the
 detector, so any difference between them is left after the trim.
 
-Fix: a 1 pF MIM capacitor from each diode node to vdd in quell_calsw, so
+We tried a 1 pF MIM capacitor from each diode node to vdd in quell_calsw, so
 that the fixed part dominates. The same two runs then gave +2.15 and
 +0.41 nA, with the raw offset at 0.16 nA in both (signoff sim of calib at
-ff_hot on the schematic netlists, core without wire loads). With 2 pF the
-two ends agreed within 0.01 nA, but 1 pF already leaves less than 2 nA and
-costs half the area. The capacitors go to vdd because the mirror's gate
-voltage is held against its source.
+ff_hot, schematic netlists), and the record on the extracted core stayed
+within 0.75 nA from 0 to 600 fF at every corner. But calib at the 1 MHz
+stretch rate then ended 16 to 24 nA off in 5 of 10 samples at ff_hot, where
+the same samples without the capacitors lay within 2.2 nA (signoff sim of
+calib at ff_hot, fstart 1 MHz, 10 samples, extracted core). A step probe
+showed the node's time constant at about 0.3 us with the capacitors. We take
+the cause to be the kick of each decision, which still lingers on the node
+at the next decision 1 us later, so that the threshold follows the pattern of
+recent decisions, and that pattern differs between the controller's votes and
+the search that follows. We have not isolated this in a run.
+
+Fix: none in the circuit. We took the capacitors out again, and the README's
+port table bounds the detector's capacitance, with the offset after trim
+recorded at six values from 0 to 600 fF at every corner (``make
+calib-cdet``). A cure without a slower node would cut the kick itself, for
+example by keeping the mirror outputs out of triode during reset, which
+changes the drawn core.
 
 Start coupling unequal in the first core layout
 -----------------------------------------------

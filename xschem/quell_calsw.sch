@@ -92,17 +92,6 @@ C {lab_pin.sym} 1080 -550 0 0 {name=l62 sig_type=std_logic lab=dummy}
 C {lab_pin.sym} 1120 -580 0 1 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1120 -550 0 1 {name=l64 sig_type=std_logic lab=vdd}
 T {dummy diode, same unit as the P_in diode} 1160 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -300 0 0 {name=CIN W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1500 -330 0 1 {name=l77 sig_type=std_logic lab=in}
-C {lab_pin.sym} 1500 -270 0 1 {name=l78 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -300 0 0 {name=CREF W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1800 -330 0 1 {name=l79 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 1800 -270 0 1 {name=l80 sig_type=std_logic lab=vdd}
-T {Diode-node capacitors, 1 pF to vdd on in and ref. The start edge kicks about
-20 fC into each diode node through the mirror outputs, and the part that has not
-recovered at the decision depends on the node's capacitance. Against 0.8 pF of
-gates alone, the detector's 0 to 600 fF moved the trimmed threshold by 14 nA at
-ff_hot; with 1 pF fixed on both nodes, by 1.7 nA.} 1500 -230 0 0 0.3 0.3 {}
 C {capa.sym} 1500 100 0 0 {name=CW1 m=1 value=6f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1500 70 0 1 {name=l65 sig_type=std_logic lab=in}
 C {lab_pin.sym} 1500 130 0 1 {name=l66 sig_type=std_logic lab=vss}

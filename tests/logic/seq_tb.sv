@@ -41,13 +41,19 @@ module seq_tb;
   bit    expect_raw_ok;
   bit    expect_trim_ok;
   bit    inverted;
+  bit    lagging;          // the first compare after a code change sees the old code
 
   // IDEAL COMPARATOR AND CONTROLLER
   int released_periods;
 
+  logic signed [11:0] compared_code = '0;
+  logic signed [11:0] seen_code;
+
   always @(posedge clk) begin
+    seen_code = (lagging && code != compared_code) ? compared_code : code;
+    compared_code = code;
     #(DEC_DELAY);
-    dec = (real'(code) * LSB_NA > (rst_n ? trim_threshold : raw_threshold)) ^ inverted;
+    dec = (real'(seen_code) * LSB_NA > (rst_n ? trim_threshold : raw_threshold)) ^ inverted;
   end
 
   always @(negedge clk) begin
@@ -109,6 +115,7 @@ module seq_tb;
     expect_raw_ok  = flag_argument("raw_ok");
     expect_trim_ok = flag_argument("trim_ok");
     inverted       = $test$plusargs("inverted");
+    lagging        = $test$plusargs("lagging");
 
     for (int k = 1; k <= TIMEOUT_PERIODS && !finished; k++) begin
       @(posedge clk);

@@ -25,7 +25,7 @@ xseq vdd 0 clk dec done rst_n raw_ok trim_ok raw_park trim_park finished
 .control
 set num_threads=1
 save clk rst_n done cal half t6 t5 t0 code raw_ok trim_ok raw_park trim_park finished
-tran 10n 220u
+tran 10n 250u
 meas tran t_rst when v(rst_n)=0.9 rise=1
 meas tran t_done when v(done)=0.9 rise=1
 meas tran t_raw_park when v(raw_park)=0.9 rise=1
@@ -34,14 +34,14 @@ let raw_mid = t_raw_park + 1u
 let trim_mid = t_trim_park + 1u
 meas tran raw_code find v(code) at=$&raw_mid
 meas tran trim_code find v(code) at=$&trim_mid
-meas tran raw_ok_end find v(raw_ok) at=215u
-meas tran trim_ok_end find v(trim_ok) at=215u
-meas tran finished_end find v(finished) at=215u
-meas tran trim6_end find v(t6) at=215u
-meas tran trim5_end find v(t5) at=215u
-meas tran trim0_end find v(t0) at=215u
-meas tran half_end find v(half) at=215u
-meas tran cal_end find v(cal) at=215u
+meas tran raw_ok_end find v(raw_ok) at=245u
+meas tran trim_ok_end find v(trim_ok) at=245u
+meas tran finished_end find v(finished) at=245u
+meas tran trim6_end find v(t6) at=245u
+meas tran trim5_end find v(t5) at=245u
+meas tran trim0_end find v(t0) at=245u
+meas tran half_end find v(half) at=245u
+meas tran cal_end find v(cal) at=245u
 let done_periods = (t_done - t_rst) / 2.5u
 echo "done_periods = $&done_periods"
 .endc
