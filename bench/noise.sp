@@ -131,8 +131,8 @@ set kt_c_na = $&value
 * A decision compares DC currents, so the output noise over the band is
 * referred through the gain at 1 kHz. Above the diode-node pole the
 * frequency-dependent gain falls while the latch's own noise does not. The
-* band ends at 1/(2 t_split): the latch integrates its nodes' currents for
-* about the split time before it regenerates.
+* band ends at 1/(2 t_split), because the latch integrates its nodes'
+* currents for about the split time before it regenerates.
 alter vstart dc = $supply
 let value = 0.5/$t_split
 set f_high = $&value
@@ -154,6 +154,7 @@ end
 echo "in_rms_na = $in_rms"
 let value = sqrt($in_rms^2 + $kt_c_na^2)
 echo "in_total_na = $&value"
+
 * GROUP SHARES
 * Each group's integrated output noise over the band, thermal and flicker
 * apart, referred through the same gain. Bus members are named with

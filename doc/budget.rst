@@ -2,10 +2,9 @@ Offset budget
 =============
 
 The offset after trim at iref 1 uA, against the limit of 12 nA. The first
-seven terms are the plan's, worked by hand. The noise term is ours: it comes
-from the ``noise`` bench at tt on the schematic, which is an estimate from
-.noise at the balanced latch point, because ngspice has no periodic noise
-analysis.
+six terms are the plan's, worked by hand. The detector term comes from the
+calib record against the detector's capacitance, and the noise term from the
+comparator's S-curves. Both were run on the extracted core.
 
 Terms
 -----
@@ -28,40 +27,54 @@ Terms
      - 0.3 nA
    * - calibration against use (switch charge, off-switch leakage)
      - 1.5 nA
-   * - noise in the seven trim decisions, majority of five
-     - 6.5 nA
+   * - detector capacitance from 200 to 450 fF, against 300 fF
+     - 1.8 nA
+   * - noise in the seven trim decisions, majority of five, 1.62 sigma
+     - 3.9 nA
    * - linear sum
-     - 15.85 nA
-   * - random terms (DAC, Mr2, noise) summed in squares, the rest linearly
-     - 11.75 nA
+     - 15.1 nA
+
+Detector term
+-------------
+
+``make calib-cdet`` runs calib without mismatch at 0, 100, 200, 300, 450 and
+600 fF on the pin, at every corner. The worst distance from the 300 fF
+figure over 200 to 450 fF is 1.77 nA (ff_hot, 200 fF). Over 0 to 600 fF it is
+6.2 nA (ff_hot, no capacitance), which is why the port table bounds the
+capacitance.
 
 Noise term
 ----------
 
-- ``noise`` at tt prints in_rms_na = 3.81 nA (integrated from 1 kHz to
-  1/(2 t_decide)) and kt_c_na = 1.32 nA, the charge sqrt(kTC) sampled on
-  each reset node against the mirror current until the split. Together they
-  make 4.03 nA rms at the input.
 - A trim decision taken at a distance x from the threshold goes wrong in
-  one comparison with the probability Q(x / 4.03 nA). The majority of five
-  goes wrong with the probability of three or more such flips.
-- A wrong decision sends the rest of the search into the wrong half, so the
-  code ends next to the trial level and the residual grows by about x.
+  one comparison with the probability Q(x / sigma). The majority of five
+  goes wrong with the probability of three or more such flips, and a wrong
+  decision moves the residual by about x.
 - We take the x at which the majority goes wrong with the probability of a
-  one-sided 3 sigma, 0.135 %. That is 1.62 times 4.03 nA, or 6.5 nA. A single
-  comparison would need 3.0 times, or 12.1 nA.
+  one-sided 3 sigma, 0.135 %. That is 3.0 sigma for one comparison,
+  2.03 sigma for three, 1.62 sigma for five, 1.39 sigma for seven and
+  1.23 sigma for nine.
+- sigma is the largest S-curve figure over the three corners
+  (``make scurve``, doc/results/scurve.md): 2.42 nA at tt, against 2.25 nA at ss_cold and 2.24 nA at ff_hot. These are thermal noise only, because a transient carries no flicker noise.
+- The .noise estimate of the ``noise`` bench (``make noise-records``,
+  doc/results/noise.md) gives 2.77, 2.77 and 3.26 nA at tt, ss_cold and
+  ff_hot, with flicker and the reference path, referred through the DC gain
+  over a band that ends at 1/(2 t_split). With the sampled reset term it gives
+  3.11, 3.07 and 3.66 nA. It is an estimate at the balanced latch point and
+  lies about 30 % above the S-curve at tt.
+
+Votes
+-----
+
+The budget does not close with the measured sigma, so fewer votes are not
+an option and the calibration keeps five (done in period 44). Seven votes
+would take 0.56 nA off the noise term at 14 more periods, which does not
+close it either. The noise itself has to come down.
 
 Where it stands
 ---------------
 
-- The linear sum is 15.85 nA and does not close. With the random terms in
-  squares it closes with 0.25 nA to spare.
-- The calib runs are noiseless transients. Their worst figure over 20 samples
-  and three corners is -4.14 nA (ss_cold, schematic). With the noise term on
-  top that is 10.6 nA.
-- More votes buy little: seven give 5.6 nA and nine 5.0 nA, at 14 and 28
-  more periods. The noise itself has to come down, or the last bits need
-  more comparisons than the first.
-- A transient run with the noise injected is not built yet, so offset_trim
-  is judged without noise. This stands on the pending list as
-  ``offset-noise``.
+- The linear sum is 15.1 nA against 12 nA and does not close.
+- The calib runs are noiseless transients, so offset_trim is judged without
+  noise. This stands on the pending list as ``offset-noise``, with the
+  attempts to lower the noise in doc/results/scurve_attempts.md.

@@ -184,3 +184,36 @@ operating points of single kit devices for gm.
        rule on the detector's capacitance.
      - ``signoff sim`` of calib at ff_hot, fstart 1 MHz, 10 samples, with and
        without the capacitors; offset_trim_1mhz in CI.
+   * - 18
+     - The offset budget rested on a noise figure that overstated the noise:
+       the noise bench integrated the input-referred spectrum to
+       1/(2 t_decide) and printed 3.81 nA, 4.03 nA with the reset term, but
+       above the diode-node pole that spectrum rises only because the input
+       is filtered and the latch's own noise is not.
+     - serious
+     - The noise bench refers its output noise through the gain at 1 kHz and
+       includes the reference path and flicker. ``make scurve`` measures the
+       comparator's sigma from S-curves with seeded noise sources at every
+       corner: 2.24 to 2.42 nA, above the aim of 2 nA. Three attempts with more
+       capacitance on the latch nodes did not close it, and the budget's
+       linear sum is 15.1 nA. The row stays on the pending list as
+       ``offset-noise``.
+     - ``make scurve`` (doc/results/scurve.md, doc/results/scurve_attempts.md),
+       ``make noise-records``, and the noise row in CI at tt.
+   * - 19
+     - The noise bench took its band from a decision time typed in by hand
+       from the decision bench at tt.
+     - minor
+     - The bench measures the split time in its own run at its own corner
+       and sets the band from it.
+     - The noise row in CI at tt.
+   * - 20
+     - At the crossings of the specification's ranges the Md gate line and
+       the DAC reach 0.1 % at 0.6 uA only 41.6 to 56.6 us after iref starts
+       (sf at 70 C the slowest), against 52 us at the three corners. The
+       cascode bias lags the gate line, which overshoots by up to 94 mV.
+     - minor at 400 kHz, where the first comparison comes 65 us after iref;
+       the first sign vote at the 1 MHz stretch rate comes 0.6 us early
+     - None yet. A start-up path for the cascode bias is proposed and stands
+       on the pending list as ``crossings-settling``.
+     - ``make crossings`` (doc/results/crossings.md).
