@@ -228,3 +228,37 @@ and 2 in the kit's KLayout deck (m3.2).
 
 Fix: the crossover is drawn as rectangles as wide as the pads. Both decks
 report no errors.
+
+Noise times scrambled in the S-curve bench
+------------------------------------------
+
+The first S-curves gave sigma of 3.3 to 5.2 nA, and halving the noise time
+step raised it by half. Two faults in the bench caused it. ngspice expands
+``$&vector`` with six significant digits, which moved the absolute times of
+the noise points late in a run. And a PWL source gets no further breakpoints
+once its last point has passed, which ``alter`` does not reset.
+
+Fix: the bench writes its vectors straight into the sources with
+``alter @dev[pwl]``, and each noise window ends with a closing point beyond
+the next rewrite. A probe circuit then matched theory within 3 % at time
+steps of 1, 0.5 and 0.25 ns, and the S-curve at tt gave 2.42 nA at 1 ns and
+2.37 nA at 0.5 ns.
+
+Extracted core latching in the noise operating point
+----------------------------------------------------
+
+On the extracted core the noise bench stopped with the latch away from its
+balanced point, because the drawn core is not exactly symmetric and the
+operating point with start high regenerates.
+
+Fix: the noise and S-curve benches hold vin and vref together at DC with a
+1e12 H inductor, which is open in the transient and from 1 kHz up.
+
+Layout rebuilt during the crossings run
+---------------------------------------
+
+The first ``make crossings`` read four different extracted netlists, because
+the core's layout was rebuilt while it ran.
+
+Fix: the target copies the GDS once and points every run at that copy, and
+the record lists the digest of the extracted netlist that each run used.
