@@ -47,7 +47,7 @@ make test       # own tests, then signoff run on every configuration in signoff/
 | Signal | Direction | Level | Description |
 |---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V | one supply for the analog blocks and the controller |
-| iin | input | vdd minus one PMOS VGS | the detector sinks its current from this pin. Its output capacitance must lie between 0 and 600 fF, over which the threshold after trim moved by at most 0.75 nA (`make calib-cdet`, extracted core, no mismatch). The current must be stable 0.6 us before start rises, because the diode node settles with a time constant of up to about 500 ns (estimate by hand at 0.6 uA, ff_hot) |
+| iin | input | vdd minus one PMOS VGS | the detector sinks its current from this pin. Its output capacitance must lie between 200 and 450 fF (Crep is 300 fF), over which the threshold after trim stays within 1.8 nA of its value at 300 fF; from 0 to 600 fF it moves by up to 6.2 nA (`make calib-cdet`, extracted core, no mismatch). The current must be stable 0.5 us before start rises |
 | iref | input | one NMOS VGS plus a cascode | the reference current is sourced into this pin, 0.6 to 1.6 uA |
 | start | input | CMOS | 400 kHz, 50 % duty; low is reset, high is compare |
 | rst_n | input | CMOS | low runs untrimmed and clears the code; rising starts a calibration. It must stay low until iref has been present for 50 us, because the gate line of Md (about 30 pF) slews for up to 52 us at 0.6 uA |
@@ -61,44 +61,62 @@ The controller works on the falling edges of start. Two periods synchronise the 
 
 ## Results
 
-We have no layout yet, so every transistor figure comes from the schematic netlists. Each was made by `signoff sim signoff/slicer.toml BENCH --corner CORNER` with the decks of this commit, at the default seed. Sampled rows give the range over 20 mismatch samples. CI reruns all of them through `signoff run`.
+The core (quell_core) is drawn in Magic. Every slicer row below simulates its extracted netlist (capacitance only), with the other blocks from their schematics; `extracted` in the table means that. The figures come from the CI run of `.ci/run` on a clean clone of commit 5d2cb81, which ran `signoff run` on both configurations with 20 mismatch samples where a row has them, at the default seed. Sampled rows give the range over the samples.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| offset_trim | -12 to 12 nA | -2.62 to 3.64 | -4.14 to 1.61 | -2.58 to 1.83 | calib |
-| trim_headroom | at most 62 LSB | 8 | 10 | 7 | calib |
-| offset_raw_sigma | at most 50 nA | 19.4 | 22.0 | 17.0 | calib |
-| offset_raw (no limit) | | -31.3 to 35.3 | -31.5 to 42.0 | -32.4 to 25.1 | calib |
-| offset_trim_1mhz (stretch) | -12 to 12 nA | -1.62 to 4.11 | -3.71 to 4.09 | -3.58 to 4.10 | calib at fstart 1 MHz |
-| cal_periods | at most 80 | 44 | 44 | 44 | calib |
-| decide_8na, iref 0.6, 1 and 1.6 uA | 0 wrong | 0 | 0 | 0 | decide |
-| decision_time | at most 500 ns | | 86.2 ns | | decision |
-| main_function_tt | 0 bit errors | 0 | | | slice |
-| main_function | 0 bit errors | 0 | 0 | 0 | slice |
-| supply_current | at most 16 uA | 5.15 uA | | | power |
-| reset_test, Icarus, no corner | 0 unknown outputs | 0 | | | reset |
-| noise (stretch, estimate from .noise) | | 3.81 nA rms | | | noise |
-| area (stretch) | | not measured, no layout | | | |
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
+|---|---|---|---|---|---|---|
+| offset_trim | -12 to 12 nA | -3.37 to 2.35 | -3.69 to 2.33 | -3.82 to 3.40 | calib | extracted |
+| trim_headroom | at most 62 LSB | 9 | 12 | 9 | calib | extracted |
+| offset_raw_sigma | at most 50 nA | 19.3 | 22.1 | 16.8 | calib | extracted |
+| offset_raw (no limit) | | -38.5 to 37.5 | -41.8 to 46.7 | -37.7 to 29.1 | calib | extracted |
+| offset_trim_1mhz (stretch) | -12 to 12 nA | -1.62 to 4.02 | -3.64 to 4.06 | -1.58 to 2.13 | calib at fstart 1 MHz | extracted |
+| cal_periods | at most 80 | 44 | 44 | 44 | calib | extracted |
+| decide_8na, iref 0.6, 1 and 1.6 uA | 0 wrong | 0 | 0 | 0 | decide | extracted |
+| decision_time, slicer configuration | at most 500 ns | | 91.1 ns | | decision | extracted |
+| decision_time, quell_core configuration | at most 500 ns | | 91.0 ns | | decision | extracted |
+| main_function_tt | 0 bit errors | 0 | | | slice | extracted |
+| main_function | 0 bit errors | 0 | 0 | 0 | slice | extracted |
+| supply_current | at most 16 uA | 5.16 uA | | | power | extracted |
+| reset_test, Icarus, no corner | 0 unknown outputs | 0 | | | reset | logic |
+| noise (stretch, estimate from .noise) | | 2.77 nA rms | | | noise | extracted |
+| area (stretch) | | 1044 um2 | | | quell_core lvs | layout |
 
-The rows of the model and the flow are not built yet, and stand on the pending list with the area. The offset rows come from noiseless transients; the offset budget with its noise term is in doc/budget.rst (`offset-noise` on the pending list).
+quell_core's own configuration passed drc (Magic's full rules and the kit's KLayout deck), lvs and pex, and ended in SIGNOFF PASS. Its layout fault, `mirror_gate_jog_missing`, was caught by lvs. In the slicer configuration `dac_sign_gates_swapped` and `keep_rule_inverted_for_sign_one` were caught by main_function_tt, and `reference_mirror_unit_missing` is a listed miss, because it patches the core's schematic, which the slicer no longer simulates.
 
-Measured CPU time of each bench (user seconds of `signoff sim`, one ngspice thread a run) against its share of the plan. calib ran eight runs at a time and decide nine, as CI packs them; the short benches ran alone. Four runs at a time, calib took 5,249 s: the runs slow each other down when all eight cores are busy.
+The rows of the model, the controller's bench and the flow are not built yet, and stand on the pending list. The offset rows come from noiseless transients. The comparator's noise measured by S-curve (`make scurve`, extracted core) is 2.42, 2.25 and 2.24 nA at tt, ss_cold and ff_hot, above the aim of 2 nA, and the offset budget in doc/budget.rst does not close on it (`offset-noise` on the pending list). The .noise estimate at the three corners is in doc/results/noise.md.
 
-| Bench | Runs | CPU | Share |
+Recorded runs outside CI, each in doc/results:
+
+| Target | What | Netlist |
+|---|---|---|
+| `make calib-cdet` | offset after trim with the detector at 0 to 600 fF, every corner | extracted |
+| `make scurve` | comparator sigma from S-curves, every corner, convergence and groups at tt | extracted |
+| `make noise-records` | .noise estimate at every corner, groups at tt | extracted, groups schematic |
+| `make crossings` | decision, bias and decide at twelve crossings of process, supply and temperature | extracted |
+| `make calib-repulse`, `make bias-dc`, `make iref-first` | second rst_n pulse, bias and DAC settling, iref order | schematic, from before the layout |
+
+CPU time of each bench, as user seconds of `signoff sim` with one ngspice thread, measured on one run at the corner shown after the CI run above. The calib figure for all its runs is that run's time times the number of runs, so it is an estimate.
+
+| Bench | Runs in CI | CPU of one run | CPU in CI |
 |---|---|---|---|
-| calib, 400 kHz and 1 MHz, three corners | 123 | 7,297 s | 7,440 s |
-| decide, three iref, three corners | 9 | 330 s | 450 s |
-| slice (three corners), power, decision, noise | 6 | 173 s | 480 s |
-| reset (Icarus) | 1 | 1 s | |
-| model | | not built | 900 s |
+| calib at 400 kHz (tt) | 63 | 72 s | about 4,500 s |
+| calib at 1 MHz (tt) | 60 | 65 s | about 3,900 s |
+| decide, three iref (tt) | 9 | 46 s | about 420 s |
+| slice (tt) | 4 | 58 s | about 230 s |
+| power (tt) | 1 | 51 s | 51 s |
+| decision (ss_cold) | 1 in each configuration | 12 s | 24 s |
+| noise (tt) | 1 | 5 s | 5 s |
+| faults, main_function_tt | 3 | | 69 s wall |
+| quell_core drc, lvs and pex | 1 | | 5 s wall |
 
-CI wall time: 855 s for `.ci/run` on a clean clone with 8 cores, of which `signoff run` took 771 s for the rows and 47 s for the faults. An earlier run of nearly the same checks took 1,314 s; we have not looked into the spread.
+CI wall time: 1,853 s for `.ci/run` on a clean clone with 8 cores, of which `signoff run` took 1,730 s for the slicer's rows and 69 s for its faults. Other jobs shared the machine during part of that run (three S-curve runs and four noise attempts, up to seven ngspice processes), so it is an upper figure.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells |
+| layout/ | Magic script that draws quell_core, and the script of its picture (doc/quell_core_layout.png, notes in doc/layout.rst) |
 | spice/ | SPICE top and the controller's d_cosim wrapper |
 | rtl/ | synthesisable SystemVerilog |
 | bench/ | ngspice decks, bench-side SystemVerilog, the recorded-sweep configuration |
