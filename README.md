@@ -102,14 +102,14 @@ CPU time of each bench, as user seconds of `signoff sim` with one ngspice thread
 | calib at 400 kHz (tt) | 63 | 72 s | about 4,500 s |
 | calib at 1 MHz (tt) | 60 | 65 s | about 3,900 s |
 | decide, three iref (tt) | 9 | 46 s | about 420 s |
-| slice (tt) | 4 | 58 s | about 230 s |
+| slice (tt) | 3 | 58 s | about 175 s |
 | power (tt) | 1 | 51 s | 51 s |
 | decision (ss_cold) | 1 in each configuration | 12 s | 24 s |
 | noise (tt) | 1 | 5 s | 5 s |
 | faults, main_function_tt | 3 | | 69 s wall |
 | quell_core drc, lvs and pex | 1 | | 5 s wall |
 
-CI wall time: 1,853 s for `.ci/run` on a clean clone with 8 cores, of which `signoff run` took 1,730 s for the slicer's rows and 69 s for its faults. Other jobs shared the machine during part of that run (three S-curve runs and four noise attempts, up to seven ngspice processes), so it is an upper figure.
+CI wall time: 1,215 s for `.ci/run` on a clean clone of the commit that added these results, with 8 cores and nothing else running, of which `signoff run` took 1,089 s for the slicer's rows and 66 s for its faults. The run that made the figures above took 1,853 s, while other jobs shared the machine (up to seven ngspice processes).
 
 ## Layout of the repository
 
