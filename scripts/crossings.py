@@ -8,6 +8,8 @@ import re
 import sys
 import tomllib
 
+from gnu_time import cpu_seconds
+
 VERDICT = re.compile(r"^row ([A-Za-z0-9_]+), ([a-z ]+?)(?: on the [a-z ]+)?: (.*)$", re.M)
 CORNER_LINE = re.compile(
     r"^Circuit: \* run at ([a-z]+), ([-+0-9.]+) v, ([-+0-9.]+) c(?:, res ([a-z]+), cap ([a-z]+))?$", re.M)
@@ -69,18 +71,6 @@ def core_netlist(run):
     text = path.read_bytes()
     kinds = [line[:1].lower() for line in text.decode(errors="replace").splitlines()]
     return view, kinds.count("c"), kinds.count("r"), hashlib.sha256(text).hexdigest()[:10]
-
-
-# GNU time puts "Command exited with non-zero status N" above its own line.
-def cpu_seconds(path):
-    lines = path.read_text().splitlines() if path.is_file() else []
-    fields = lines[-1].split() if lines else []
-    if len(fields) != 2:
-        return None
-    try:
-        return float(fields[0]) + float(fields[1])
-    except ValueError:
-        return None
 
 
 def read_run(runs, corner, bench, specs):

@@ -8,6 +8,8 @@ import pathlib
 import re
 import sys
 
+from gnu_time import cpu_seconds
+
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S*)\s*$", re.M)
 POINT = re.compile(r"^point_([0-9]+)_(overdrive_na|decisions|ones|decisions_half|ones_half|unresolved|repeats)$")
 FIELDS = ("overdrive_na", "decisions", "ones", "decisions_half", "ones_half", "unresolved", "repeats")
@@ -267,18 +269,6 @@ def read_list(path):
     if not rows:
         raise FitError(f"{path} lists no runs")
     return rows
-
-
-# GNU time puts "Command exited with non-zero status N" above its own line.
-def cpu_seconds(path):
-    lines = path.read_text().splitlines() if path.is_file() else []
-    fields = lines[-1].split() if lines else []
-    if len(fields) != 2:
-        return None
-    try:
-        return float(fields[0]) + float(fields[1])
-    except ValueError:
-        return None
 
 
 def core_view(folder):
