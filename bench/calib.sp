@@ -8,6 +8,9 @@ quell_slicer calib: threshold before and after calibration
 .include calib_seq.sp
 .include drive.sp
 
+* CONTROLLER
+xsar vdd vss clk rst_n dec cal trim6 trim5 trim4 trim3 trim2 trim1 trim0 half done quell_sar_cosim
+
 * SEARCH CURRENT
 * The sequencer's signed code adds to the detector current in 0.25 nA steps,
 * through weighted transconductors on its bridge outputs (0 or vdd).

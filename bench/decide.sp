@@ -7,6 +7,9 @@ quell_slicer decide: 8 nA either side of the reference after calibration
 .include ../spice/quell_sar_cosim.sp
 .include drive.sp
 
+* CONTROLLER
+xsar vdd vss clk rst_n dec cal trim6 trim5 trim4 trim3 trim2 trim1 trim0 half done quell_sar_cosim
+
 * RESET
 * iref is present from the operating point. rst_n rises at 20 us, in period 0
 * of the controller; done rises at the falling edge that ends period 43.

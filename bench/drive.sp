@@ -1,5 +1,5 @@
 * Shared drive of the whole-circuit benches: supply, start clock, Norton
-* sources on iref and iin, the slicer with its controller, and the out load.
+* sources on iref and iin, the slicer, and the out load. Each bench adds its own controller.
 
 * PARAMETERS
 * cdetector is the detector's output capacitance on iin, cnorton the source
@@ -45,7 +45,6 @@ rin iin_norton 0 {rnorton}
 vin_meter iin iin_norton 0
 cin iin 0 {cdetector}
 
-* SLICER AND CONTROLLER
+* SLICER
 xdut vdd vss iin iref start out clk dec cal trim6 trim5 trim4 trim3 trim2 trim1 trim0 half quell_slicer
-xsar vdd vss clk rst_n dec cal trim6 trim5 trim4 trim3 trim2 trim1 trim0 half done quell_sar_cosim
 xload out vss vss vdd vdd out_load sky130_fd_sc_hd__inv_1

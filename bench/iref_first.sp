@@ -11,6 +11,9 @@ quell_slicer iref_first: iref switched on at power-up, then rst_n released
 .include ../spice/quell_sar_cosim.sp
 .include drive.sp
 
+* CONTROLLER
+xsar vdd vss clk rst_n dec cal trim6 trim5 trim4 trim3 trim2 trim1 trim0 half done quell_sar_cosim
+
 * PARAMETER PROBES
 vprobe_irefon probe_irefon 0 {irefon}
 vprobe_rstperiod probe_rstperiod 0 {rstperiod}

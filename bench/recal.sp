@@ -7,6 +7,9 @@ quell_slicer recal: a second rst_n pulse in operation
 .include ../spice/quell_sar_cosim.sp
 .include drive.sp
 
+* CONTROLLER
+xsar vdd vss clk rst_n dec cal trim6 trim5 trim4 trim3 trim2 trim1 trim0 half done quell_sar_cosim
+
 * RESET
 * The first calibration ends at 51.75 periods. rst_n then falls for one
 * period at 56, and the second calibration ends at 100.75 periods.

@@ -7,6 +7,9 @@ quell_slicer slice: an on-off-keyed pattern after calibration
 .include ../spice/quell_sar_cosim.sp
 .include drive.sp
 
+* CONTROLLER
+xsar vdd vss clk rst_n dec cal trim6 trim5 trim4 trim3 trim2 trim1 trim0 half done quell_sar_cosim
+
 * RESET
 * iref is present from the operating point. rst_n rises at 20 us; done rises
 * at 51.75 periods.
