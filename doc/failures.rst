@@ -262,3 +262,39 @@ the core's layout was rebuilt while it ran.
 
 Fix: the target copies the GDS once and points every run at that copy, and
 the record lists the digest of the extracted netlist that each run used.
+
+Port meters read the latch's kickback
+-------------------------------------
+
+The first model bench took the threshold from the core's port meters while
+the searches parked on it. At tt, sample 1, that gave a mirror error of
+-7.8 % and a latch offset of +86 nA, which cancelled at 1 uA but would have
+scaled every reference-side DAC step by 0.92. A parked level is held one
+period after a bisection step whose decision may differ, and the charge that
+the latch kicks into the diode nodes at a changed decision passes through the
+port meters, so their one-period averages were 2 to 5 nA off.
+
+Fix: the searches give the threshold as the delivered iin, whose meter sits
+between the Norton resistor and its capacitor, and the port currents come
+from the settled windows at the same codes (two periods at one setting,
+measured in the second). The same sample then gave +0.17 % and -0.5 nA.
+
+Calibrations that end one LSB apart
+-----------------------------------
+
+At ss_cold, sample 1, the model's calibration ended at sign 1, magnitude 0
+and the transistors' at sign 1, magnitude 1, so the thresholds after
+calibration differed by 3.18 nA although the model put the threshold at the
+transistors' code within 0.58 nA. The model's bit-0 trial came within
+0.39 nA of its threshold, and the two transistor runs of that sample (block
+run and calibration run) put the untrimmed threshold 0.45 nA apart. A
+calibration that close to a code boundary can end on either side in two runs
+of the same circuit.
+
+Fix: the model bench records the smallest margin of the model's calibration
+comparisons. When it is below 1 nA, the largest difference of one threshold
+between the two transistor runs of a sample in our first 15 runs (0.76 nA),
+and the transistors ended one LSB away,
+the model is judged at the transistors' code, with the same trimmed search.
+Any other difference of code is compared as it is, so a fault in the
+calibration path that moves the transistors' code further still shows.

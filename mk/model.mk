@@ -1,0 +1,22 @@
+# MODEL RECORDS
+# The model's records that CI has no time for: the threshold against every
+# trim code, the offset after calibration over drawn parameter sets, and the
+# residual against iref. The block statistics come from 20 model-bench runs at
+# tt, which take about 45 CPU minutes; the results are committed under
+# doc/results.
+.PHONY: model-records model-runs
+
+MODEL_RUNS := $(BUILD)/model_records/tt
+MODEL_SAMPLES := 20
+MODEL_JOBS := 2
+
+model-runs: all
+	signoff sim signoff/slicer.toml model --corner tt --samples $(MODEL_SAMPLES) -j $(MODEL_JOBS) \
+	  > $(BUILD)/model-runs.log 2>&1 || { tail -n 20 $(BUILD)/model-runs.log; exit 1; }
+	rm -rf $(MODEL_RUNS) && mkdir -p $(dir $(MODEL_RUNS))
+	cp -r $(BUILD)/signoff/slicer.sim.model/spec/model $(MODEL_RUNS)
+
+model-records: model-runs
+	python3 scripts/model_records.py codes $(MODEL_RUNS)/tt_sample_1 doc/results/model_trim_codes.md
+	python3 scripts/model_records.py draws $(MODEL_RUNS) doc/results/model_draws.md
+	python3 scripts/model_records.py iref $(MODEL_RUNS) doc/results/model_iref.md

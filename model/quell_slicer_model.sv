@@ -1,0 +1,173 @@
+// Real-number model of the quell slicer with its own trim controller.
+
+`timescale 1ns / 1ps
+
+module quell_slicer_model #(
+  // REFERENCE BRANCHES, per ampere of iref
+  parameter real REFERENCE_GAIN = 1.0,      // Mr1 into ref
+  parameter real COPY_GAIN      = 1.0,      // Mr2 into in while cal is high
+
+  // COMPARATOR
+  parameter real MIRROR_ERROR = 0.0,        // reference mirror gain over input mirror gain, less one
+  parameter real LATCH_OFFSET = 0.0,        // A, at the input port
+  parameter real INPUT_LEAK   = 0.0,        // A, input port current less the delivered iin
+
+  // TRIM DAC CELLS, per ampere of iref
+  parameter real REF_BIT0 = 1.0 / 250.0,   // sign 0, sinking from ref
+  parameter real REF_BIT1 = 2.0 / 250.0,
+  parameter real REF_BIT2 = 4.0 / 250.0,
+  parameter real REF_BIT3 = 8.0 / 250.0,
+  parameter real REF_BIT4 = 16.0 / 250.0,
+  parameter real REF_BIT5 = 32.0 / 250.0,
+  parameter real REF_HALF = 0.5 / 250.0,
+  parameter real IN_BIT0  = 1.0 / 250.0,   // sign 1, sinking from in
+  parameter real IN_BIT1  = 2.0 / 250.0,
+  parameter real IN_BIT2  = 4.0 / 250.0,
+  parameter real IN_BIT3  = 8.0 / 250.0,
+  parameter real IN_BIT4  = 16.0 / 250.0,
+  parameter real IN_BIT5  = 32.0 / 250.0,
+  parameter real IN_HALF  = 0.5 / 250.0,
+
+  // DYNAMICS
+  parameter real NODE_TAU         = 100e-9, // s, diode nodes
+  parameter real DECIDE_DELAY     = 90e-9,  // s, start rising to out at 1 nA
+  parameter real REGENERATION_TAU = 8e-9,   // s, per neper of overdrive
+
+  // SUPPLY
+  parameter real STATIC_GAIN        = 3.0,     // static supply current less iin, per ampere of iref
+  parameter real DECISION_CHARGE    = 5e-12,   // C drawn by one comparison
+  parameter real CONTROLLER_CURRENT = 0.2e-6,  // A at 400 kHz
+
+  // NOISE
+  parameter real NOISE = 0.0,               // A rms at the input, per comparison
+  parameter int  SEED  = 1,
+
+  parameter int VOTES = 5
+) (
+  input  real        iin,    // A sunk by the detector
+  input  real        iref,   // A sourced into the reference pin
+  input  logic       start,
+  input  logic       rst_n,
+  output logic       out,
+  output logic       done,
+  output logic [6:0] trim,
+  output real        idd     // A from vdd
+);
+
+  localparam real OVERDRIVE_UNIT = 1e-9;
+
+  logic cal;
+  logic half;
+  logic dec = 1'b0;
+
+  // CONTROLLER
+  quell_sar #(.VOTES(VOTES)) controller (
+    .clk   (start),
+    .rst_n (rst_n),
+    .dec   (dec),
+    .cal   (cal),
+    .trim  (trim),
+    .half  (half),
+    .done  (done)
+  );
+
+  assign out = dec;
+
+  // TRIM DAC
+  function automatic real ref_cells(input logic [6:0] code, input logic half_on);
+    real gain;
+    gain = REF_BIT0 * code[0] + REF_BIT1 * code[1] + REF_BIT2 * code[2]
+         + REF_BIT3 * code[3] + REF_BIT4 * code[4] + REF_BIT5 * code[5]
+         + REF_HALF * half_on;
+    return code[6] ? 0.0 : gain;
+  endfunction
+
+  function automatic real in_cells(input logic [6:0] code, input logic half_on);
+    real gain;
+    gain = IN_BIT0 * code[0] + IN_BIT1 * code[1] + IN_BIT2 * code[2]
+         + IN_BIT3 * code[3] + IN_BIT4 * code[4] + IN_BIT5 * code[5]
+         + IN_HALF * half_on;
+    return code[6] ? gain : 0.0;
+  endfunction
+
+  // PORT CURRENTS
+  // The changeover puts Mr2 on the input port while cal is high and the
+  // detector there otherwise.
+  real in_target;
+  real ref_target;
+
+  always @* begin
+    in_target  = (cal ? COPY_GAIN * iref : iin + INPUT_LEAK) + in_cells(trim, half) * iref;
+    ref_target = REFERENCE_GAIN * iref + ref_cells(trim, half) * iref;
+  end
+
+  // DIODE-NODE SETTLING
+  // Each node follows its port current with one time constant. The state is
+  // brought up to date whenever a target moves and at every comparison.
+  real     in_seen = 0.0;
+  real     ref_seen = 0.0;
+  real     in_goal = 0.0;
+  real     ref_goal = 0.0;
+  realtime updated = 0.0;
+  bit      settled_once = 1'b0;
+
+  function automatic real settle(input real goal, input real seen, input realtime since);
+    return goal + (seen - goal) * $exp(-(($realtime - since) * 1.0e-9) / NODE_TAU);
+  endfunction
+
+  // The nodes start settled at the first targets.
+  always @(in_target or ref_target) begin
+    if (settled_once) begin
+      in_seen  = settle(in_goal, in_seen, updated);
+      ref_seen = settle(ref_goal, ref_seen, updated);
+    end else begin
+      in_seen      = in_target;
+      ref_seen     = ref_target;
+      settled_once = 1'b1;
+    end
+    in_goal  = in_target;
+    ref_goal = ref_target;
+    updated  = $realtime;
+  end
+
+  // COMPARISON
+  // The threshold at the input port is (1 + MIRROR_ERROR) times the reference
+  // port current plus the latch offset. A comparison still unresolved when
+  // start falls leaves the previous decision.
+  integer  noise_seed = SEED;
+  realtime last_rise = 0.0;
+  real     start_rate = 0.0;
+  real     difference;
+  real     overdrive;
+  real     delay;
+  realtime rise;
+
+  always @(posedge start) begin
+    rise = $realtime;
+    difference = settle(in_goal, in_seen, updated)
+               - ((1.0 + MIRROR_ERROR) * settle(ref_goal, ref_seen, updated) + LATCH_OFFSET);
+    if (NOISE > 0.0) difference += NOISE * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
+
+    overdrive = difference < 0.0 ? -difference : difference;
+    if (overdrive < 1e-18) overdrive = 1e-18;
+    delay = DECIDE_DELAY - REGENERATION_TAU * $ln(overdrive / OVERDRIVE_UNIT);
+    if (delay < 0.0) delay = 0.0;
+
+    if (delay < 1.0e-3) begin
+      #(delay * 1.0e9);
+      if (start && last_rise == rise) dec = difference > 0.0;
+    end
+  end
+
+  // SUPPLY CURRENT
+  // Static branches plus the charge of one comparison at the start rate,
+  // taken from the last start period.
+  always @(posedge start) begin
+    if (last_rise > 0.0) start_rate = 1.0e9 / ($realtime - last_rise);
+    last_rise = $realtime;
+  end
+
+  always @* idd = iin + STATIC_GAIN * iref + DECISION_CHARGE * start_rate
+                  + CONTROLLER_CURRENT * start_rate / 400.0e3;
+
+endmodule

@@ -1,0 +1,264 @@
+#!/usr/bin/env python3
+# Usage: scripts/model_records.py codes RUN OUTPUT
+#        scripts/model_records.py draws RUNS OUTPUT
+#        scripts/model_records.py iref RUNS OUTPUT
+# RUN is one model-bench run folder (its command.log), RUNS a folder of them.
+import math
+import pathlib
+import random
+import re
+import statistics
+import subprocess
+import sys
+import tempfile
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+PARAMETER = re.compile(r"^parameter_([a-z0-9_]+) = ([-+0-9.eE]+)\s*$", re.M)
+POINT = re.compile(r"^point (\d+) window_ok (\d) threshold_na ([-+0-9.]+) sign (\d) magnitude (\d+)\s*$", re.M)
+FSTART = 400e3
+LIMIT_NA = 12.0
+DRAWS = 1000
+SEED = 1
+IREFS_UA = [0.6, 0.8, 1.0, 1.2, 1.4, 1.6]
+
+
+class RecordError(Exception):
+    pass
+
+
+# PARAMETERS
+def read_parameters(run):
+    log = pathlib.Path(run) / "command.log"
+    if not log.exists():
+        raise RecordError(f"{log} is missing")
+    found = {name.upper(): float(value) for name, value in PARAMETER.findall(log.read_text())}
+    needed = model_parameter_names()
+    missing = [name for name in needed if name not in found]
+    if missing:
+        raise RecordError(f"{log} has no {', '.join(missing)}")
+    bad = [name for name in needed if not math.isfinite(found[name])]
+    if bad:
+        raise RecordError(f"{log} has no number for {', '.join(bad)}")
+    iref = re.search(r"^iref_na_w1 = ([-+0-9.eE]+)", (pathlib.Path(run) / "model_blocks.log").read_text(), re.M) \
+        if (pathlib.Path(run) / "model_blocks.log").exists() else None
+    return found, float(iref.group(1)) * 1e-9 if iref else 1e-6
+
+
+def model_parameter_names():
+    text = (ROOT / "model" / "quell_slicer_model.sv").read_text()
+    names = re.findall(r"^\s*parameter real ([A-Z_0-9]+)", text, re.M)
+    return [name for name in names if name not in ("NOISE", "CONTROLLER_CURRENT")]
+
+
+def read_runs(folder):
+    if not pathlib.Path(folder).is_dir():
+        raise RecordError(f"{folder} is not a folder")
+    runs = sorted(path for path in pathlib.Path(folder).iterdir() if (path / "command.log").exists())
+    if not runs:
+        raise RecordError(f"{folder} holds no model-bench runs")
+    return [(run.name, read_parameters(run)[0]) for run in runs]
+
+
+def statistics_of(parameter_sets):
+    if len(parameter_sets) < 2:
+        raise RecordError("block statistics need at least two runs")
+    names = parameter_sets[0].keys()
+    return {name: (statistics.fmean(values[name] for values in parameter_sets),
+                   statistics.stdev(values[name] for values in parameter_sets)) for name in names}
+
+
+def draw(stats, count, seed):
+    generator = random.Random(seed)
+    return [{name: generator.gauss(mean, sigma) for name, (mean, sigma) in stats.items()} for _ in range(count)]
+
+
+# BENCH
+def bench_text(points, span=128, steps=8):
+    """points: list of (parameters, iref, forced code or None)."""
+    lines = ["`timescale 1ns / 1ps", "", "module records_tb;", "",
+             "  logic start = 1'b0;", "",
+             f"  localparam realtime PERIOD = {1e9 / FSTART!r};", "",
+             "  initial begin",
+             "    #(PERIOD / 4);",
+             "    forever begin",
+             "      start = 1'b1;",
+             "      #(PERIOD / 2);",
+             "      start = 1'b0;",
+             "      #(PERIOD / 2);",
+             "    end",
+             "  end", ""]
+    for index, (parameters, iref, forced) in enumerate(points):
+        overrides = ", ".join(f".{name}({value!r})" for name, value in parameters.items())
+        lines += [
+            f"  real iin_{index}, idd_{index}, threshold_{index}, margin_{index};",
+            f"  logic rst_{index}, out_{index}, done_{index}, finished_{index}, ok_{index};",
+            f"  logic [6:0] trim_{index};",
+            f"  int periods_{index};",
+            f"  quell_slicer_model #({overrides}) model_{index} (.iin(iin_{index}), .iref({iref!r}),",
+            f"    .start(start), .rst_n(rst_{index}), .out(out_{index}), .done(done_{index}),",
+            f"    .trim(trim_{index}), .idd(idd_{index}));",
+            f"  model_driver #(.IREF({iref!r}), .SPAN({span}), .STEPS({steps})) driver_{index} (.start(start), .out(out_{index}),",
+            f"    .done(done_{index}), .cal(model_{index}.cal), .difference(model_{index}.difference),",
+            f"    .iin(iin_{index}), .rst_n(rst_{index}), .finished(finished_{index}), .window_ok(ok_{index}),",
+            f"    .threshold_na(threshold_{index}), .margin_na(margin_{index}), .cal_periods(periods_{index}));",
+            f"  initial begin",
+            f"    wait (finished_{index});",
+            f'    $display("point {index} window_ok %0d threshold_na %.4f sign %0d magnitude %0d",',
+            f"             ok_{index}, threshold_{index}, trim_{index}[6], trim_{index}[5:0]);",
+            f"  end"]
+        if forced is not None:
+            lines += [f"  initial begin",
+                      f"    @(posedge done_{index});",
+                      f"    force model_{index}.trim = 7'd{(forced[0] << 6) | forced[1]};",
+                      f"    force model_{index}.half = 1'b1;",
+                      f"  end"]
+        lines.append("")
+    finished = " && ".join(f"finished_{index}" for index in range(len(points)))
+    lines += ["  initial begin",
+              f"    wait ({finished});",
+              "    #1 $finish;",
+              "  end", "",
+              "  initial begin",
+              "    repeat (200) @(negedge start);",
+              '    $display("error: the records bench ran 400 periods without finishing");',
+              "    $finish;",
+              "  end", "",
+              "endmodule", ""]
+    return "\n".join(lines)
+
+
+def run_points(points, span=128, steps=8):
+    with tempfile.TemporaryDirectory() as folder:
+        bench = pathlib.Path(folder) / "records_tb.sv"
+        bench.write_text(bench_text(points, span, steps))
+        binary = pathlib.Path(folder) / "records_tb.vvp"
+        sources = [bench, ROOT / "bench/model_driver.sv", ROOT / "model/quell_slicer_model.sv",
+                   ROOT / "rtl/quell_sar.sv"]
+        compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(source) for source in sources],
+                                  capture_output=True, text=True)
+        if compiled.returncode != 0:
+            raise RecordError(f"iverilog failed:\n{compiled.stderr}")
+        ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    return parse_points(ran.stdout, len(points), ran.returncode)
+
+
+def parse_points(text, count, returncode=0):
+    if returncode != 0 or "error" in text.lower():
+        raise RecordError(f"the records bench failed:\n{text[-2000:]}")
+    results = {}
+    for index, ok, threshold, sign, magnitude in POINT.findall(text):
+        results[int(index)] = (ok == "1", float(threshold), int(sign), int(magnitude))
+    missing = [index for index in range(count) if index not in results]
+    if missing:
+        raise RecordError(f"the records bench gave no result for {len(missing)} of {count} points")
+    return [results[index] for index in range(count)]
+
+
+# RECORDS
+def codes(run, output):
+    parameters, iref = read_parameters(run)
+    points = [(parameters, iref, (sign, magnitude)) for sign in (1, 0) for magnitude in range(64)]
+    # The search spans +-512 nA here, against +-32 nA after calibration.
+    results = run_points(points, span=2048, steps=12)
+    rows = []
+    for (_, _, (sign, magnitude)), (ok, threshold, _, _) in zip(points, results):
+        if not ok:
+            raise RecordError(f"code {sign}/{magnitude}: threshold outside the search window")
+        rows.append((-(magnitude + 0.5) if sign else magnitude + 0.5, sign, magnitude, threshold))
+    rows.sort()
+    text = [f"# Model threshold against the trim code",
+            "",
+            f"Made by `make model-records`, which runs `scripts/model_records.py codes {run} {output}`, from the",
+            "real-number model with the parameters of that model-bench run (extracted core). Each code is forced",
+            "after the model's own calibration, with the half-LSB cell on as after any calibration, and its",
+            "threshold found by the calib bench's trimmed search, widened to +-512 nA (0.25 nA steps). The",
+            "threshold is the delivered iin less iref. A code is sign and magnitude written as a signed number,",
+            "so -0 is sign 1 with magnitude 0.",
+            "",
+            "| code | level (LSB) | threshold_na |",
+            "|---|---|---|"]
+    text += [f"| {'-' if sign else '+'}{magnitude} | {level:+.1f} | {threshold:.2f} |"
+             for level, sign, magnitude, threshold in rows]
+    steps = [rows[index + 1][3] - rows[index][3] for index in range(len(rows) - 1)]
+    text += ["", f"Steps between adjacent levels: {min(steps):.2f} to {max(steps):.2f} nA."]
+    pathlib.Path(output).write_text("\n".join(text) + "\n")
+
+
+def draws(runs, output):
+    sets = read_runs(runs)
+    stats = statistics_of([parameters for _, parameters in sets])
+    iref = read_parameters(next(path for path in sorted(pathlib.Path(runs).iterdir())
+                                if (path / "command.log").exists()))[1]
+    drawn = draw(stats, DRAWS, SEED)
+    results = run_points([(parameters, iref, None) for parameters in drawn])
+    offsets = [threshold for ok, threshold, _, _ in results if ok]
+    outside = [threshold for ok, threshold, _, _ in results if ok and abs(threshold) > LIMIT_NA]
+    windowless = sum(1 for ok, _, _, _ in results if not ok)
+    extremes = sum(1 for _, _, _, magnitude in results if magnitude == 63)
+    within = (len(offsets) - len(outside)) / DRAWS
+    ordered = sorted(offsets)
+    text = ["# Model offset after calibration over mismatch draws",
+            "",
+            f"Made by `make model-records`, which runs `scripts/model_records.py draws {runs} {output}`,",
+            "from the real-number model.",
+            f"The block statistics are the mean and sigma of each model parameter over the {len(sets)} model-bench",
+            f"runs in that folder (extracted core). We drew {DRAWS} parameter sets from independent Gaussians",
+            f"(seed {SEED}), so correlations between parameters are not kept. Each set went through the model's",
+            "calibration with quell_sar and the calib bench's trimmed search.",
+            "",
+            "| Result | Value |",
+            "|---|---|",
+            f"| draws | {DRAWS} |",
+            f"| within +-{LIMIT_NA:g} nA | {within * 100:.1f} % |",
+            f"| outside the search window (+-32 nA) | {windowless} |",
+            f"| ended at magnitude 63 | {extremes} |",
+            f"| mean | {statistics.fmean(offsets):.2f} nA |",
+            f"| sigma | {statistics.stdev(offsets):.2f} nA |",
+            f"| lowest, highest | {ordered[0]:.2f}, {ordered[-1]:.2f} nA |",
+            f"| 0.5 % and 99.5 % points | {ordered[int(0.005 * len(ordered))]:.2f}, "
+            f"{ordered[int(0.995 * len(ordered)) - 1]:.2f} nA |",
+            "",
+            "| Parameter | Mean | Sigma |",
+            "|---|---|---|"]
+    text += [f"| {name} | {mean:.6g} | {sigma:.3g} |" for name, (mean, sigma) in stats.items()]
+    pathlib.Path(output).write_text("\n".join(text) + "\n")
+
+
+def iref_sweep(runs, output):
+    sets = read_runs(runs)
+    points = [(parameters, iref_ua * 1e-6, None) for _, parameters in sets for iref_ua in IREFS_UA]
+    results = run_points(points)
+    text = ["# Model residual offset against iref",
+            "",
+            f"Made by `make model-records`, which runs `scripts/model_records.py iref {runs} {output}`, from",
+            "the real-number model with the parameters of each model-bench run in that folder (extracted core). The reference branches, the",
+            "DAC cells and the mirror error scale with iref in the model; the latch offset, the leak and the",
+            "time constants stay at their values at 1 uA. The residual is the threshold after calibration",
+            "less iref, in nA, and half an LSB is iref/500.",
+            "",
+            "| Run | " + " | ".join(f"{iref:.1f} uA" for iref in IREFS_UA) + " |",
+            "|---|" + "---|" * len(IREFS_UA)]
+    for row, (name, _) in enumerate(sets):
+        cells = []
+        for column in range(len(IREFS_UA)):
+            ok, threshold, _, _ = results[row * len(IREFS_UA) + column]
+            cells.append(f"{threshold:.2f}" if ok else "outside window")
+        text.append(f"| {name} | " + " | ".join(cells) + " |")
+    pathlib.Path(output).write_text("\n".join(text) + "\n")
+
+
+def main(arguments):
+    commands = {"codes": codes, "draws": draws, "iref": iref_sweep}
+    if len(arguments) != 3 or arguments[0] not in commands:
+        print(__doc__ or "usage: model_records.py codes|draws|iref INPUT OUTPUT", file=sys.stderr)
+        return 2
+    try:
+        commands[arguments[0]](arguments[1], arguments[2])
+    except RecordError as error:
+        print(f"model_records: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
