@@ -1,5 +1,10 @@
 quell-slicer decision time at 1 nA overdrive
 
+* OVERDRIVE
+* The control section reads the parameter through its probe node.
+.param overdrive=1n
+vprobe_overdrive probe_overdrive 0 {overdrive}
+
 * SUPPLY AND START
 Vdd vdd 0 {vdd}
 Vstart start_source 0 PULSE(0 {vdd} 200n 2n 2n 1248n 2500n)
@@ -31,6 +36,8 @@ set target = 1e-6
 op
 let value = v(vdd)/2
 set half_supply = $&value
+let value = v(probe_overdrive)
+set overdrive = $&value
 let value = v(in)
 set vin_pin = $&value
 let value = $target - v(ref)/$rnorton
@@ -80,7 +87,7 @@ set t_decide = 0
 foreach side 1 -1
   let value = $target + $threshold - $side*20e-9 - $vin_pin/$rnorton
   alter iin dc = $&value
-  let jump = $side*21e-9
+  let jump = $side*(20e-9 + $overdrive)
   alter @iin_step[pulse] = [ 0 $&jump 1u 100n 100n 10u 20u ]
   tran 1n 3.7u
   meas tran start_rise when v(start)=$half_supply rise=2
