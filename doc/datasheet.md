@@ -1,0 +1,172 @@
+# quell-slicer datasheet
+
+quell-slicer is a self-calibrating current-mode data slicer for the wake-up receiver of a low-power radio SoC, on SKY130 (sky130A, 1.8 V devices). Once per start period it decides whether the current that an envelope detector sinks from its input pin lies above or below a reference current of 0.6 to 1.6 uA. At power-up it trims its own offset with a sign-plus-6-bit current DAC, so that the threshold lies within 12 nA of the reference at a 400 kHz decision rate.
+
+The comparator is the symmetric latched current comparator of D. Imbrea, "Low Offset, High Resolution Differential Current Comparator for Low Frequency Applications" (Bulletin of the Polytechnic Institute of Iasi, 2015), Section 2. Two PMOS mirrors with a gain of 2 feed a cross-coupled latch that is started by Nst1/Nst2. We add the trim DAC on the reference side, a calibration changeover that ties the input to a copy of the reference, and a successive-approximation controller that searches the seven trim bits on the comparator's own decisions.
+
+Every figure below names the run that made it and the netlist that it simulated. "Extracted" means that quell_core came from its extracted layout (capacitance only) and every other block from its schematic, with the controller in d_cosim.
+
+## Block diagram
+
+```
+                         cal = 0            cal = 1
+   iin pin (detector) -->  in                dummy      quell_calsw changeover
+   Mr2 + Crep 300 fF  -->  dummy             in
+
+   in  --[P_in diode]==[P_in x2]--> vin --+
+                                          |  quell_core: N1/N2, P1/P2 latch,
+   ref --[P_ref diode]==[P_ref x2]-> vref-+  Nst1/Nst2 on start, reset switches
+    ^                                        --> quell_outlatch --> out
+    |                                            (inverters, SR latch)
+    +-- Mr1 (cascoded), through a matching switch
+    +-- quell_trimdac cells: sign 0 to ref, sign 1 to in, unused to dummy
+   iref pin --> Md (cascoded diode) ==> Mr1, Mr2, cascode bias, DAC bias   (quell_refbias)
+   start --> kit buffer --> Nst1, Nst2, reset switches, controller clock
+   rst_n --> quell_sar --> cal, trim[6:0], half, done
+```
+
+| Block | Contents |
+|---|---|
+| quell_core | P_in and P_ref mirrors, latch N1/N2 and P1/P2, start switches, PMOS reset switches (drawn in Magic) |
+| quell_outlatch | low-threshold inverters, NOR set-reset latch, output buffer |
+| quell_refbias | iref diode Md, reference sink Mr1, calibration copy Mr2, cascodes and their bias, DAC bias |
+| quell_trimdac | 63 steered unit sinks in binary groups and a half-LSB cell |
+| quell_calsw | changeover of iin and Mr2 with Crep, dummy diode, matching switch on ref |
+| quell_sar | calibration controller (SystemVerilog) |
+
+## Ports
+
+| Signal | Direction | Level | Description |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | one supply for the analog blocks and the controller |
+| iin | input | vdd minus one PMOS VGS | the detector sinks its current from this pin |
+| iref | input | one NMOS VGS plus a cascode | the reference current is sourced into this pin, 0.6 to 1.6 uA |
+| start | input | CMOS | 400 kHz, 50 % duty. Low is reset, high is compare |
+| rst_n | input | CMOS | low runs untrimmed and clears the code. Rising starts a calibration |
+| out | output | CMOS | 1 when iin is above the threshold, valid from 500 ns after start rises to the next rise |
+| done | output | CMOS | calibration finished and code held |
+| trim[6:0] | output | CMOS | sign (bit 6) and magnitude, for test |
+
+The ports must be used by these rules:
+
+- rst_n must stay low until iref has been present for 50 us, because the gate line of Md (about 30 pF) slews for up to 52 us at 0.6 uA.
+- The detector's output capacitance on iin must lie between 200 and 450 fF (Crep is 300 fF). Over that range the threshold after trim stays within 1.8 nA of its value at 300 fF. From 0 to 600 fF it moves by up to 6.2 nA (`make calib-cdet`, extracted, no mismatch).
+- iin must be stable 0.5 us before start rises.
+
+## Operating conditions and corners
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply voltage | 1.62 | 1.8 | 1.98 | V |
+| Temperature | 0 | 27 | 70 | C |
+| Reference current | 0.6 | 1.0 | 1.6 | uA |
+| Start rate | | 400 | 1000 | kHz |
+| Detector capacitance | 200 | 300 | 450 | fF |
+
+The 1 MHz start rate is a stretch aim. The corners are the specification's.
+
+| Corner | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.8 | 27 | nominal |
+| ss_cold | ss | 1.62 | 0 | high |
+| ff_hot | ff | 1.98 | 70 | low |
+
+## Key parameters
+
+Typ is the figure at tt, and min and max span the three corners. Where a row has mismatch samples (20 a corner, at the default seed), min and max are the extremes over every sample at the three corners and typ is left blank. The CI run keeps only the largest trim magnitude of each corner. "CI run" is the run of `.ci/run` on a clean clone of commit 5d2cb81, which ran `signoff run` on both configurations. The offset rows come from noiseless transients.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Run | Netlist |
+|---|---|---|---|---|---|---|---|
+| Offset after trim | iref 1 uA, 400 kHz, 20 samples | -3.82 | | 3.40 | nA | CI run, calib | extracted |
+| Offset after trim (stretch) | iref 1 uA, 1 MHz, 20 samples | -3.64 | | 4.06 | nA | CI run, calib | extracted |
+| Offset before trim | iref 1 uA, 20 samples | -41.8 | | 46.7 | nA | CI run, calib | extracted |
+| Offset before trim, sigma | iref 1 uA, 20 samples | 16.8 | 19.3 | 22.1 | nA | CI run, calib | extracted |
+| Trim magnitude at the end of the search | iref 1 uA, 20 samples | | | 12 | LSB | CI run, calib | extracted |
+| Calibration time, rst_n rising to done | 400 kHz | 44 | 44 | 44 | periods | CI run, calib | extracted |
+| Wrong decisions at iref plus and minus 8 nA | iref 0.6, 1.0 and 1.6 uA, no mismatch | 0 | 0 | 0 | | CI run, decide | extracted |
+| Bit errors slicing an on-off-keyed input | no mismatch | 0 | 0 | 0 | | CI run, slice | extracted |
+| Decision time, start rising to out at half supply | 1 nA overdrive, no mismatch | 74.4 | 87.3 | 91.1 | ns | `make decision-overdrive` | extracted |
+| Supply current after calibration, analog blocks and interface cells | 400 kHz, iref 1 uA, no mismatch | 5.09 | 5.16 | 5.30 | uA | `make supply-rate` | extracted |
+| Supply current of the controller after done | 400 kHz, typical Liberty | | 0.30 | | uA | `make flow-power` | routed layout |
+| Input-referred noise, S-curve estimate | iref 1 uA, 400 kHz, no mismatch | 2.24 | 2.42 | 2.42 | nA rms | `make scurve` | extracted |
+| Input-referred noise, .noise estimate | iref 1 uA, no mismatch | 2.77 | 2.77 | 3.26 | nA rms | `make noise-records` | extracted |
+| Core area, bounding box | quell_core only | | 1044 | | um2 | CI run, quell_core lvs | layout |
+
+The CI run gave the same decision time at ss_cold (91.1 ns, decision_time) and the same supply current at tt (5.16 uA, supply_current) as the records. The decision_time row of the quell_core configuration gave 91.0 ns at ss_cold in the same run.
+
+## Calibration
+
+The controller, quell_sar, works on the falling edges of start. While rst_n is low the slicer runs untrimmed at code +0 with the half-LSB cell off. The trim LSB is iref/250 (4 nA at 1 uA) and full scale is 63 LSB. A set bit sinks its cells from ref when the sign is 0, which raises the threshold, and from in when the sign is 1, which lowers it.
+
+| Falling edge after rst_n rises | cal | Step |
+|---|---|---|
+| 1 and 2 | 0 | release of rst_n synchronised |
+| 3 | 1 | changeover closed, input tied to Mr2 |
+| 4 to 7 | 1 | settling |
+| 8 to 12 | 1 | sign, decided at code +0 |
+| 13 to 42 | 1 | magnitude bits 5 to 0, MSB first, five edges each |
+| 42 | 1 to 0 | last bit decided, final code and half-LSB cell applied, input released |
+| 43 and 44 | 0 | done rises on edge 44, code held until rst_n falls |
+
+Each decision is the majority of five comparisons, because the sampled reset noise can flip a single comparison near the threshold. A trial bit is kept while the comparator still decides as it did at code +0. The search alone truncates, so the half-LSB cell on the sign's side centres the residual within half an LSB. Done rises in period 44 at every corner against the specification's limit of 80 (CI run, calib, extracted). A new pulse on rst_n clears the code and calibrates again.
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so both figures below are estimates.
+
+- The S-curve figure comes from transient runs of the comparator in which every core device that makes noise carries a seeded noise current source, sized from .noise of a replica biased at that device's operating point, and the reference path adds a white current sized from .noise of quell_refbias. The sigma is a probit fit to the fraction of ones against the overdrive, over 2100 decisions a corner (`make scurve`, extracted). It holds thermal noise only.
+- The .noise figure is the output noise between vin and vref at the balanced latch point, integrated from 1 kHz to 1/(2 t_split) and referred to the input through the gain at 1 kHz. It includes flicker noise and the reference path (`make noise-records`, extracted). The sampled noise of the reset switches is the separate kT/C term.
+
+| Corner | S-curve sigma (nA) | .noise, in_rms (nA) | .noise, kT/C (nA) | .noise, total (nA) |
+|---|---|---|---|---|
+| tt | 2.42 ± 0.09 | 2.77 | 1.41 | 3.11 |
+| ss_cold | 2.25 ± 0.08 | 2.77 | 1.31 | 3.07 |
+| ff_hot | 2.24 ± 0.09 | 3.26 | 1.66 | 3.66 |
+
+The S-curve sigma is above the aim of 2 nA at every corner. With five votes a decision the noise term of the offset budget is 3.9 nA, and the linear sum of the budget is 15.1 nA against the specification's 12 nA. The offset after trim in the key parameters comes from noiseless transients, so it does not contain this term.
+
+## Decision time against overdrive
+
+The decision bench finds the untrimmed threshold of quell_core with quell_outlatch and the kit's output buffer and load, then steps the input from 20 nA on one side of it to the overdrive on the other, both ways, and times start rising to out at half supply. The slower of the two directions is given (`make decision-overdrive`, extracted, no mismatch). The times are good to about 1 ns, which we take to be the bench's time step.
+
+| Overdrive (nA) | tt (ns) | ss_cold (ns) | ff_hot (ns) |
+|---|---|---|---|
+| 0.5 | 95.3 | 99.1 | 82.4 |
+| 1 | 87.3 | 91.1 | 74.4 |
+| 2 | 79.3 | 83.1 | 67.4 |
+| 4 | 71.3 | 75.1 | 60.4 |
+| 8 | 63.3 | 68.1 | 54.4 |
+| 16 | 55.3 | 60.1 | 47.4 |
+| 32 | 48.3 | 53.1 | 40.4 |
+| 64 | 40.3 | 46.1 | 34.4 |
+
+Each doubling of the overdrive takes 6 to 8 ns off the decision time, as expected of a regenerative latch. Even at 0.5 nA the decision comes within 100 ns, well inside the 500 ns after which out is specified valid.
+
+![Decision time against overdrive](plots/decision_overdrive.png)
+
+## Supply current against start rate
+
+The supply current is the mean of i(vdd) over eight start periods after done, for the whole circuit at iref 1 uA with the input at iref (`make supply-rate`, power bench, extracted, no mismatch). Md draws its current from the iref pin, not from vdd. The controller runs in d_cosim and draws nothing from vdd in these runs, so its share is not included in the table.
+
+| Start rate (kHz) | tt (uA) | ss_cold (uA) | ff_hot (uA) |
+|---|---|---|---|
+| 100 | 4.94 | 4.91 | 5.01 |
+| 200 | 5.01 | 4.97 | 5.11 |
+| 400 | 5.16 | 5.09 | 5.30 |
+| 1000 | 5.58 | 5.45 | 5.83 |
+
+From 100 kHz to 1 MHz the current rises by 0.54 to 0.82 uA.
+
+The controller's share comes from OpenSTA's power report on the routed controller with its extracted parasitics, at the typical Liberty corner and 400 kHz (`make flow-power`). Once done is set it draws 0.30 uA, most of it in the clock pins of its flip-flops, and 0.42 uA while it calibrates. With it the whole slicer draws about 5.46 uA at tt and 400 kHz, against the specification's limit of 16 uA. The report was made at 400 kHz only, so the other rates carry no controller share.
+
+![Supply current against start rate](plots/supply_rate.png)
+
+## Area and layout
+
+quell_core is drawn in Magic. Its bounding box is 51.2 um by 20.4 um (1044 um2). It passed Magic's full DRC, the kit's KLayout deck and LVS with netgen in the CI run. Both mirror diodes sit on the axis of the mirror array, and the two outputs of each mirror lie on a diagonal about its centre. The latch, the start switches and the reset switches are placed as mirror images about the vertical axis. The controller, placed and routed with sky130_fd_sc_hd, takes a die of 69.1 um by 69.1 um (4777 um2) with 1544 um2 of cells (`make flow-power`). quell_outlatch, quell_refbias, quell_trimdac and quell_calsw have no layout yet, so the area of the whole slicer is not known.
+
+![Layout of quell_core](quell_core_layout.png)
+
+## Model and its agreement with the transistors
+
+The real-number model, its equations and its agreement with the transistors are described in the model's own source file.
