@@ -53,7 +53,8 @@ def model_parameter_names():
 def read_runs(folder):
     if not pathlib.Path(folder).is_dir():
         raise RecordError(f"{folder} is not a folder")
-    runs = sorted(path for path in pathlib.Path(folder).iterdir() if (path / "command.log").exists())
+    runs = sorted((path for path in pathlib.Path(folder).iterdir() if (path / "command.log").exists()),
+                  key=lambda path: [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", path.name)])
     if not runs:
         raise RecordError(f"{folder} holds no model-bench runs")
     return [(run.name, read_parameters(run)[0]) for run in runs]
@@ -76,7 +77,8 @@ def draw(stats, count, seed):
 def bench_text(points, span=128, steps=8):
     """points: list of (parameters, iref, forced code or None)."""
     lines = ["`timescale 1ns / 1ps", "", "module records_tb;", "",
-             "  logic start = 1'b0;", "",
+             "  logic start = 1'b0;",
+             "  int finished = 0;", "",
              f"  localparam realtime PERIOD = {1e9 / FSTART!r};", "",
              "  initial begin",
              "    #(PERIOD / 4);",
@@ -105,6 +107,7 @@ def bench_text(points, span=128, steps=8):
             f"    wait (finished_{index});",
             f'    $display("point {index} window_ok %0d threshold_na %.4f sign %0d magnitude %0d",',
             f"             ok_{index}, threshold_{index}, trim_{index}[6], trim_{index}[5:0]);",
+            f"    finished++;",
             f"  end"]
         if forced is not None:
             lines += [f"  initial begin",
@@ -113,9 +116,8 @@ def bench_text(points, span=128, steps=8):
                       f"    force model_{index}.half = 1'b1;",
                       f"  end"]
         lines.append("")
-    finished = " && ".join(f"finished_{index}" for index in range(len(points)))
     lines += ["  initial begin",
-              f"    wait ({finished});",
+              f"    wait (finished == {len(points)});",
               "    #1 $finish;",
               "  end", "",
               "  initial begin",
@@ -244,6 +246,12 @@ def iref_sweep(runs, output):
             ok, threshold, _, _ = results[row * len(IREFS_UA) + column]
             cells.append(f"{threshold:.2f}" if ok else "outside window")
         text.append(f"| {name} | " + " | ".join(cells) + " |")
+    worst = []
+    for column in range(len(IREFS_UA)):
+        column_results = [results[row * len(IREFS_UA) + column] for row in range(len(sets))]
+        values = [threshold for ok, threshold, _, _ in column_results if ok]
+        worst.append(f"{max(values, key=abs):.2f}" if len(values) == len(sets) else "outside window")
+    text.append("| largest magnitude | " + " | ".join(worst) + " |")
     pathlib.Path(output).write_text("\n".join(text) + "\n")
 
 
