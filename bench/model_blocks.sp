@@ -1,4 +1,4 @@
-quell_slicer model blocks: port currents, DAC cells, copy, thresholds, decision delay and supply
+quell_slicer model blocks: port currents, DAC cells, copy, thresholds and supply
 
 * PARAMETERS
 .param ilsb=0.25n
@@ -40,7 +40,7 @@ let value = v(probe_fstart)
 set fstart = "$&value"
 let value = v(vdd) / 2
 set half_vdd = "$&value"
-let value = 78 / v(probe_fstart)
+let value = 70 / v(probe_fstart)
 set tstop = "$&value"
 
 * DIODE-NODE TIME CONSTANT
@@ -56,7 +56,7 @@ let tau_node_ns = 1e9 / (2 * pi * pole)
 echo "tau_node_ns = $&tau_node_ns"
 alter @iin_source[acmag] = 0
 
-save v(start) v(out) v(mark) v(search_ok) v(finished) i(vdd) i(vin_meter) i(vref_meter)
+save v(mark) v(search_ok) v(finished) i(vdd) i(vin_meter) i(vref_meter)
 + i(v.xdut.vmeter_core_in) i(v.xdut.vmeter_core_ref) i(v.xdut.vmeter_dac_in) i(v.xdut.vmeter_dac_ref)
 tran 2n $tstop 0 25n
 let fstart = $fstart
@@ -64,7 +64,7 @@ let half_vdd = $half_vdd
 
 * WINDOWS
 * Mark rises 1 to 16 are the DC settings, 17 and 18 the two searches' parked
-* thresholds, 19 and 20 the +1 nA and +16 nA steps.
+* thresholds.
 let window = 1
 while window le 18
   meas tran from when v(mark)=$&half_vdd rise=$&window
@@ -103,15 +103,6 @@ let idd_average_na = -idd_average * 1e9
 let idd_static_na = -idd_static * 1e9
 echo "idd_average_na = $&idd_average_na"
 echo "idd_static_na = $&idd_static_na"
-
-* DECISION DELAY
-foreach window 19 20
-  meas tran from when v(mark)=$&half_vdd rise=$window
-  meas tran start_rise when v(start)=$&half_vdd rise=1 td=$&from
-  meas tran out_rise when v(out)=$&half_vdd rise=1 td=$&start_rise
-  let delay_ns = (out_rise - start_rise) * 1e9
-  echo "delay_ns_w$window = $&delay_ns"
-end
 
 let search_ok = v(search_ok)[length(v(search_ok)) - 1] gt half_vdd
 let finished = v(finished)[length(v(finished)) - 1] gt half_vdd

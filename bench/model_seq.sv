@@ -26,7 +26,6 @@ module model_seq #(
     CHECK_LOW,
     SEARCH,
     PARK,
-    DELAY,
     FINISHED
   } phase_t;
 
@@ -42,24 +41,11 @@ module model_seq #(
     return 9'b1_0000000_0;
   endfunction
 
-  // DELAY STEPS
-  // Input steps from the first search's threshold, in codes of 0.25 nA. Out
-  // rises in the periods after +1 nA and +16 nA, each after a low decision.
-  function automatic logic signed [12:0] delay_step(input int index);
-    case (index)
-      0: return -13'sd64;
-      1: return 13'sd4;
-      2: return -13'sd64;
-      default: return 13'sd64;
-    endcase
-  endfunction
-
   phase_t             phase     = SETTLING;
   logic               second    = 1'b0;  // search at code +32
   logic signed [12:0] centre    = '0;
   logic signed [12:0] low       = '0;
   logic signed [12:0] high      = '0;
-  logic signed [12:0] threshold = '0;
   logic signed [12:0] next_low;
   logic signed [12:0] next_high;
   logic               high_ok   = 1'b0;
@@ -124,7 +110,6 @@ module model_seq #(
         if (count == 8'(STEPS - 1)) begin
           code  <= 12'(next_high);
           mark  <= 1'b1;
-          if (!second) threshold <= next_high;
           phase <= PARK;
         end else begin
           code <= 12'((next_low + next_high) >>> 1);
@@ -134,33 +119,15 @@ module model_seq #(
       PARK: begin
         mark <= 1'b0;
         if (second) begin
-          trim  <= '0;
-          count <= '0;
-          held  <= 1'b0;
-          code  <= 12'(threshold + delay_step(0));
-          phase <= DELAY;
+          trim     <= '0;
+          finished <= 1'b1;
+          phase    <= FINISHED;
         end else begin
           second <= 1'b1;
           trim   <= 7'b0100000;
           centre <= 13'sd512;
           code   <= 12'(13'sd512 + 13'(SPAN));
           phase  <= CHECK_HIGH;
-        end
-      end
-
-      // DECISION DELAY
-      DELAY: begin
-        held <= !held;
-        if (held) begin
-          if (count == 8'd3) begin
-            mark     <= 1'b0;
-            finished <= 1'b1;
-            phase    <= FINISHED;
-          end else begin
-            code  <= 12'(threshold + delay_step(int'(count) + 1));
-            mark  <= count == 8'd0 || count == 8'd2;
-            count <= count + 8'd1;
-          end
         end
       end
 

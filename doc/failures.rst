@@ -294,7 +294,23 @@ of the same circuit.
 Fix: the model bench records the smallest margin of the model's calibration
 comparisons. When it is below 1 nA, the largest difference of one threshold
 between the two transistor runs of a sample in our first 15 runs (0.76 nA),
-and the transistors ended one LSB away,
-the model is judged at the transistors' code, with the same trimmed search.
-Any other difference of code is compared as it is, so a fault in the
-calibration path that moves the transistors' code further still shows.
+and the transistors ended one LSB away, the model is judged at the
+transistors' code, with the same trimmed search. Any other difference of code
+is compared as it is, so a fault in the calibration path that moves the
+transistors' code further still shows.
+
+Decision time and the time step
+-------------------------------
+
+The first model bench took the decision delay from its block run, whose
+transient allows steps of up to 25 ns like every whole-circuit bench. It gave
+66 ns at 1 nA at tt, against 87.3 ns from the decision bench. The decision
+bench itself gave 51.5 ns with a 25 ns step, 87.3 ns with 1 ns and 87.4 ns
+with 0.2 ns, so the coarse step shortens the regeneration by a third. The
+thresholds do not follow it: the calib bench at tt without mismatch gave an
+offset after trim of -0.6284 nA with 25 ns steps and -0.6281 nA with 2 ns.
+
+Fix: the model bench measures the delay in a short run of its own
+(bench/model_delay.sp, 1 ns steps) at the threshold that its block run found.
+The whole-circuit benches keep 25 ns, because they judge decisions and
+thresholds, not times.

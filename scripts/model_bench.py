@@ -25,7 +25,7 @@ IN_HALF = 15
 COPY = 16
 SEARCH_ZERO = 17
 SEARCH_BIT5 = 18   # code +32, bit 5 on the reference side
-OVERDRIVES_NA = {19: 1.0, 20: 16.0}
+OVERDRIVES_NA = {3: 1.0, 5: 16.0}   # rising edges of start in bench/model_delay.sp
 
 
 class BenchError(Exception):
@@ -64,11 +64,11 @@ def inline(path, transforms, depth=0):
     return INCLUDE.sub(expand, text.replace("$ROOT", str(ROOT)))
 
 
-def write_deck(bench, header, netlist, folder, transforms):
+def write_deck(bench, header, netlist, folder, transforms, before=""):
     lines = inline(ROOT / "bench" / bench, transforms).splitlines()
     body = "\n".join(lines[1:])
     deck = folder / bench
-    deck.write_text(f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n")
+    deck.write_text(f"{lines[0]}\n.include {header}\n.include {netlist}\n{before}{body}\n")
     return deck
 
 
@@ -104,13 +104,16 @@ def block_names():
     for window in range(1, SEARCH_BIT5 + 1):
         for quantity in ("iin", "iref", "in_port", "ref_port", "dac_in", "dac_ref"):
             names.append(f"{quantity}_na_w{window}")
-    names += [f"delay_ns_w{window}" for window in OVERDRIVES_NA]
     return names
 
 
+def delay_names():
+    return [f"delay_ns_rise{edge}" for edge in OVERDRIVES_NA]
+
+
 # PARAMETERS
-def parameters(values):
-    """Model parameters from the block run's window averages (nA, ns)."""
+def parameters(values, delays):
+    """Model parameters from the block run's window averages (nA) and the delay run (ns)."""
     if values["search_ok"] != 1 or values["finished"] != 1:
         raise BenchError("the block run's searches left their window or did not finish")
 
@@ -150,15 +153,12 @@ def parameters(values):
     result["LATCH_OFFSET"] = (in_zero - gain * ref_zero) * 1e-9
 
     result["NODE_TAU"] = values["tau_node_ns"] * 1e-9
-    (low_window, low), (high_window, high) = sorted(OVERDRIVES_NA.items(), key=lambda item: item[1])
-    # The steps start from the parked level, a quarter step above the threshold on average.
-    low_overdrive = low + SEARCH_STEP_NA / 2
-    high_overdrive = high + SEARCH_STEP_NA / 2
-    low_delay = values[f"delay_ns_w{low_window}"]
-    high_delay = values[f"delay_ns_w{high_window}"]
+    (low_edge, low_overdrive), (high_edge, high_overdrive) = sorted(OVERDRIVES_NA.items(), key=lambda item: item[1])
+    low_delay = delays[f"delay_ns_rise{low_edge}"]
+    high_delay = delays[f"delay_ns_rise{high_edge}"]
     regeneration = (low_delay - high_delay) / math.log(high_overdrive / low_overdrive)
     if regeneration <= 0:
-        raise BenchError(f"the decision was no faster at {high} nA than at {low} nA")
+        raise BenchError(f"the decision was no faster at {high_overdrive} nA than at {low_overdrive} nA")
     result["REGENERATION_TAU"] = regeneration * 1e-9
     result["DECIDE_DELAY"] = (low_delay + regeneration * math.log(low_overdrive)) * 1e-9
 
@@ -170,6 +170,11 @@ def parameters(values):
 
 def raw_offset_na(values):
     return values[f"iin_na_w{SEARCH_ZERO}"] - values[f"iref_na_w{SEARCH_ZERO}"]
+
+
+def raw_threshold_na(values):
+    """Untrimmed threshold as delivered iin less iref, half a step below the parked level."""
+    return raw_offset_na(values) - SEARCH_STEP_NA / 2
 
 
 # MODEL
@@ -219,7 +224,12 @@ def main():
 
     block_deck = write_deck("model_blocks.sp", header, netlist, folder, {"quell_slicer.sp": meter_slicer})
     block = figures(run_ngspice(block_deck), block_names(), "the block run")
-    model_parameters, iref, fstart = parameters(block)
+    threshold = raw_threshold_na(block)
+    delay_deck = write_deck("model_delay.sp", header, netlist, folder, {},
+                            f".param raw_threshold={threshold * 1e-9!r}\n"
+                            "vprobe_threshold probe_threshold 0 {raw_threshold}\n")
+    delays = figures(run_ngspice(delay_deck), delay_names(), "the delay run")
+    model_parameters, iref, fstart = parameters(block, delays)
 
     calib_deck = write_deck("calib.sp", header, netlist, folder, {})
     transistor = figures(run_ngspice(calib_deck), ["offset_raw_na", "offset_na", "trim_sign", "trim_magnitude"],

@@ -40,8 +40,9 @@ GAIN = 1.02
 OFFSET = -5.0
 LEAK = 0.5
 values = {"tau_node_ns": 144.0, "idd_static_na": 3800.0, "idd_average_na": 5000.0,
-          "search_ok": 1.0, "finished": 1.0, "fstart": 400e3,
-          "delay_ns_w19": 60.0, "delay_ns_w20": 60.0 - 5.0 * math.log(16.125 / 1.125)}
+          "search_ok": 1.0, "finished": 1.0, "fstart": 400e3}
+# 60 ns at 1 nA and 5 ns a neper of overdrive
+delays = {"delay_ns_rise3": 60.0, "delay_ns_rise5": 60.0 - 5.0 * math.log(16.0)}
 for window in range(1, 19):
     values.update({f"iin_na_w{window}": IREF, f"iref_na_w{window}": IREF,
                    f"in_port_na_w{window}": IREF + LEAK, f"ref_port_na_w{window}": 1.001 * IREF,
@@ -62,7 +63,7 @@ threshold_bit5 = GAIN * (1.001 * IREF + 1.03 * 128.0) + OFFSET - LEAK
 values["iin_na_w17"] = threshold_zero + 0.125
 values["iin_na_w18"] = threshold_bit5 + 0.125
 
-result, iref, fstart = bench.parameters(values)
+result, iref, fstart = bench.parameters(values, delays)
 close("mirror error", result["MIRROR_ERROR"], 0.02, 1e-6)
 close("latch offset", result["LATCH_OFFSET"], -5e-9, 1e-13)
 close("reference gain", result["REFERENCE_GAIN"], 1.001, 1e-9)
@@ -73,18 +74,19 @@ close("input bit 0", result["IN_BIT0"], 0.99 * 4 / 1000, 1e-9)
 close("reference half", result["REF_HALF"], 1.03 * 2 / 1000, 1e-9)
 close("input half", result["IN_HALF"], 0.99 * 2 / 1000, 1e-9)
 close("regeneration", result["REGENERATION_TAU"], 5e-9, 1e-13)
-close("decision delay at 1 nA", result["DECIDE_DELAY"], 60e-9 + 5e-9 * math.log(1.125), 1e-13)
+close("decision delay at 1 nA", result["DECIDE_DELAY"], 60e-9, 1e-13)
 close("node time constant", result["NODE_TAU"], 144e-9, 1e-15)
 close("static gain", result["STATIC_GAIN"], 2.8, 1e-9)
 close("decision charge", result["DECISION_CHARGE"], 1200e-9 / 400e3, 1e-18)
 close("reference", iref, 1e-6, 1e-15)
 close("raw offset", bench.raw_offset_na(values), threshold_zero + 0.125 - IREF, 1e-9)
+close("raw threshold", bench.raw_threshold_na(values), threshold_zero - IREF, 1e-9)
 
 # A swapped sign on the mirror error would put the offset 40 nA away.
 values_negative = dict(values)
 values_negative["iin_na_w18"] = (2 - GAIN) * (1.001 * IREF + 1.03 * 128.0) + OFFSET - LEAK + 0.125
 values_negative["iin_na_w17"] = (2 - GAIN) * 1.001 * IREF + OFFSET - LEAK + 0.125
-negative, _, _ = bench.parameters(values_negative)
+negative, _, _ = bench.parameters(values_negative, delays)
 close("negative mirror error", negative["MIRROR_ERROR"], -0.02, 1e-6)
 
 # TRIM LEVELS
@@ -100,10 +102,10 @@ check("no tie two LSB apart, other order", not bench.tie(0.5, 2.5, 0.2))
 check("tie, other order", bench.tie(-0.5, 0.5, 0.2))
 
 # WRONG INPUTS
-swapped = dict(values, delay_ns_w19=values["delay_ns_w20"], delay_ns_w20=values["delay_ns_w19"])
-raises("faster at 1 nA than at 16 nA", bench.parameters, swapped)
-raises("search out of its window", bench.parameters, dict(values, search_ok=0.0))
-raises("no reference", bench.parameters, dict(values, iref_na_w1=0.0))
+swapped = {"delay_ns_rise3": delays["delay_ns_rise5"], "delay_ns_rise5": delays["delay_ns_rise3"]}
+raises("faster at 1 nA than at 16 nA", bench.parameters, values, swapped)
+raises("search out of its window", bench.parameters, dict(values, search_ok=0.0), delays)
+raises("no reference", bench.parameters, dict(values, iref_na_w1=0.0), delays)
 
 for name in ("garbled", "missing"):
     text = (CASES / f"{name}.log").read_text()
