@@ -1,4 +1,4 @@
-quell_slicer model delay: decision time at 1 nA and 16 nA above the untrimmed threshold
+quell_slicer model delay: decision time at 4 nA and 16 nA above the untrimmed threshold
 
 * The model bench puts raw_threshold, the delivered iin less iref at code +0
 * from its block run, in front of this deck.
@@ -19,10 +19,12 @@ vhalf half 0 0
 
 * INPUT STEPS
 * Each step comes at a falling edge of start: 16 nA below the threshold, then
-* 1 nA above, 16 nA below, and 16 nA above, so out rises in the comparisons
-* at the third and fifth rising edges.
+* 4 nA above, 16 nA below, and 16 nA above, so out rises in the comparisons
+* at the third and fifth rising edges. After a low decision the threshold
+* can sit up to about 1 nA above the one that a bisection finds, so the
+* smaller step is 4 nA, not 1 nA.
 .param period={1/fstart}
-iin_step iin_norton 0 pwl(0 -16n {1.75*period} -16n {1.75*period+2n} 1n {2.75*period} 1n
+iin_step iin_norton 0 pwl(0 -16n {1.75*period} -16n {1.75*period+2n} 4n {2.75*period} 4n
 + {2.75*period+2n} -16n {3.75*period} -16n {3.75*period+2n} 16n)
 
 .control

@@ -25,7 +25,7 @@ IN_HALF = 15
 COPY = 16
 SEARCH_ZERO = 17
 SEARCH_BIT5 = 18   # code +32, bit 5 on the reference side
-OVERDRIVES_NA = {3: 1.0, 5: 16.0}   # rising edges of start in bench/model_delay.sp
+OVERDRIVES_NA = {3: 4.0, 5: 16.0}   # rising edges of start in bench/model_delay.sp
 
 
 class BenchError(Exception):
@@ -156,10 +156,14 @@ def parameters(values, delays):
     (low_edge, low_overdrive), (high_edge, high_overdrive) = sorted(OVERDRIVES_NA.items(), key=lambda item: item[1])
     low_delay = delays[f"delay_ns_rise{low_edge}"]
     high_delay = delays[f"delay_ns_rise{high_edge}"]
+    unresolved = [delay for delay in (low_delay, high_delay) if not 0 < delay * 1e-9 < 0.5 / values["fstart"]]
+    if unresolved:
+        raise BenchError(f"a comparison of the delay run did not resolve while start was high ({unresolved} ns)")
     regeneration = (low_delay - high_delay) / math.log(high_overdrive / low_overdrive)
     if regeneration <= 0:
         raise BenchError(f"the decision was no faster at {high_overdrive} nA than at {low_overdrive} nA")
     result["REGENERATION_TAU"] = regeneration * 1e-9
+    # Extrapolated to the 1 nA of the model's delay law.
     result["DECIDE_DELAY"] = (low_delay + regeneration * math.log(low_overdrive)) * 1e-9
 
     fstart = values["fstart"]

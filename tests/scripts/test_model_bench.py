@@ -41,8 +41,8 @@ OFFSET = -5.0
 LEAK = 0.5
 values = {"tau_node_ns": 144.0, "idd_static_na": 3800.0, "idd_average_na": 5000.0,
           "search_ok": 1.0, "finished": 1.0, "fstart": 400e3}
-# 60 ns at 1 nA and 5 ns a neper of overdrive
-delays = {"delay_ns_rise3": 60.0, "delay_ns_rise5": 60.0 - 5.0 * math.log(16.0)}
+# 60 ns at 1 nA and 5 ns a neper of overdrive, measured at 4 and 16 nA
+delays = {"delay_ns_rise3": 60.0 - 5.0 * math.log(4.0), "delay_ns_rise5": 60.0 - 5.0 * math.log(16.0)}
 for window in range(1, 19):
     values.update({f"iin_na_w{window}": IREF, f"iref_na_w{window}": IREF,
                    f"in_port_na_w{window}": IREF + LEAK, f"ref_port_na_w{window}": 1.001 * IREF,
@@ -105,6 +105,7 @@ check("tie, other order", bench.tie(-0.5, 0.5, 0.2))
 swapped = {"delay_ns_rise3": delays["delay_ns_rise5"], "delay_ns_rise5": delays["delay_ns_rise3"]}
 raises("faster at 1 nA than at 16 nA", bench.parameters, values, swapped)
 raises("search out of its window", bench.parameters, dict(values, search_ok=0.0), delays)
+raises("unresolved comparison", bench.parameters, values, dict(delays, delay_ns_rise3=5056.6))
 raises("no reference", bench.parameters, dict(values, iref_na_w1=0.0), delays)
 
 for name in ("garbled", "missing"):
