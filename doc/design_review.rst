@@ -174,8 +174,11 @@ operating points of single kit devices for gm.
        optimistic at 1 MHz and for late input steps.
      - minor
      - The model carries first-order settling with the diode node's time
-       constant.
-     - The model bench, which is not built yet (on the pending list).
+       constant, which its bench takes from the 3 dB point of the input pin's
+       impedance (144 ns at tt).
+     - The model bench measures NODE_TAU at every corner and sample of
+       model_threshold. The controller's bench around the model runs cases
+       with slow nodes.
    * - 17
      - With the diode-node capacitors, calib at 1 MHz ended 16 to 24 nA off
        in 5 of 10 samples at ff_hot, against 2.2 nA at most without them.

@@ -64,7 +64,7 @@ The same routed design was timed with a 1000 ns period. This is a record and no 
 | ff_n40C_1v95 | -0.805 | 0.2507 |
 | ff_100C_1v95 | -0.784 | 0.2706 |
 
-Setup fails on the paths from dec. At 1 MHz start is high for exactly 500 ns, so a decision that takes the full 500 ns of the decision_time limit leaves nothing for the input buffer, the vote logic and the flip-flop's setup. At ss_n40C_1v60 these need 3.5 ns more than the clock tree's own delay, so at 1 MHz the comparator must decide at least 3.5 ns inside the limit. The outputs arrive 47.7 ns inside their budget of 50 ns.
+Setup fails on the paths from dec. At 1 MHz start is high for exactly 500 ns, so a decision that takes the full 500 ns of the decision_time limit leaves nothing for the input buffer, the vote logic and the flip-flop's setup. At ss_n40C_1v60 these need 3.5 ns more than the clock tree's own delay, so at 1 MHz the comparator must decide at least 3.5 ns inside the limit. The decision bench measures 91.1 ns at ss_cold with 1 nA of overdrive (extracted core), so in practice dec settles about 400 ns before the flip-flops need it, but the constraint at the limit does not close. The outputs arrive 47.7 ns inside their budget of 50 ns.
 
 ## Supply current
 
