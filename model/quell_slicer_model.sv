@@ -29,14 +29,15 @@ module quell_slicer_model #(
   parameter real IN_HALF  = 0.5 / 250.0,
 
   // DYNAMICS
-  parameter real NODE_TAU         = 100e-9, // s, diode nodes
-  parameter real DECIDE_DELAY     = 90e-9,  // s, start rising to out at 1 nA
-  parameter real REGENERATION_TAU = 8e-9,   // s, per neper of overdrive
+  // Defaults here and under SUPPLY are the model bench's means at tt.
+  parameter real NODE_TAU         = 144e-9, // s, diode nodes
+  parameter real DECIDE_DELAY     = 87e-9,  // s, start rising to out at 1 nA
+  parameter real REGENERATION_TAU = 11.5e-9, // s, per neper of overdrive
 
   // SUPPLY
-  parameter real STATIC_GAIN        = 3.0,     // static supply current less iin, per ampere of iref
-  parameter real DECISION_CHARGE    = 5e-12,   // C drawn by one comparison
-  parameter real CONTROLLER_CURRENT = 0.2e-6,  // A at 400 kHz
+  parameter real STATIC_GAIN        = 2.85,    // static supply current less iin, per ampere of iref
+  parameter real DECISION_CHARGE    = 3.2e-12, // C drawn by one comparison
+  parameter real CONTROLLER_CURRENT = 0.30e-6, // A at 400 kHz, after done
 
   // NOISE
   parameter real NOISE = 0.0,               // A rms at the input, per comparison
