@@ -72,15 +72,24 @@ def write_deck(bench, header, netlist, folder, transforms, before=""):
     return deck
 
 
-def run_ngspice(deck):
+def start_ngspice(deck):
     log = deck.with_suffix(".log")
     with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                                stdout=output, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    if result.returncode != 0:
-        raise BenchError(f"ngspice stopped with {result.returncode} on {deck.name} (see {log})")
-    return text
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent,
+                                   stdout=output, stderr=subprocess.STDOUT)
+    return process, deck, log
+
+
+def finish_ngspice(started):
+    process, deck, log = started
+    returncode = process.wait()
+    if returncode != 0:
+        raise BenchError(f"ngspice stopped with {returncode} on {deck.name} (see {log})")
+    return log.read_text()
+
+
+def run_ngspice(deck):
+    return finish_ngspice(start_ngspice(deck))
 
 
 def figures(text, names, source):
@@ -226,17 +235,22 @@ def main():
     except KeyError as missing:
         raise BenchError(f"{missing.args[0]} is not set: run this through signoff")
 
-    block_deck = write_deck("model_blocks.sp", header, netlist, folder, {"quell_slicer.sp": meter_slicer})
-    block = figures(run_ngspice(block_deck), block_names(), "the block run")
-    threshold = raw_threshold_na(block)
-    delay_deck = write_deck("model_delay.sp", header, netlist, folder, {},
-                            f".param raw_threshold={threshold * 1e-9!r}\n"
-                            "vprobe_threshold probe_threshold 0 {raw_threshold}\n")
-    delays = figures(run_ngspice(delay_deck), delay_names(), "the delay run")
-    model_parameters, iref, fstart = parameters(block, delays)
-
+    # The calibration run needs nothing from the block runs, so it runs beside
+    # them, each ngspice on one thread.
     calib_deck = write_deck("calib.sp", header, netlist, folder, {})
-    transistor = figures(run_ngspice(calib_deck), ["offset_raw_na", "offset_na", "trim_sign", "trim_magnitude"],
+    calibration = start_ngspice(calib_deck)
+    try:
+        block_deck = write_deck("model_blocks.sp", header, netlist, folder, {"quell_slicer.sp": meter_slicer})
+        block = figures(run_ngspice(block_deck), block_names(), "the block run")
+        threshold = raw_threshold_na(block)
+        delay_deck = write_deck("model_delay.sp", header, netlist, folder, {},
+                                f".param raw_threshold={threshold * 1e-9!r}\n"
+                                "vprobe_threshold probe_threshold 0 {raw_threshold}\n")
+        delays = figures(run_ngspice(delay_deck), delay_names(), "the delay run")
+    finally:
+        calibration_text = finish_ngspice(calibration)
+    model_parameters, iref, fstart = parameters(block, delays)
+    transistor = figures(calibration_text, ["offset_raw_na", "offset_na", "trim_sign", "trim_magnitude"],
                          "the calibration run")
 
     # SAME DRAW
