@@ -62,7 +62,7 @@ The controller works on the falling edges of start. Two periods synchronise the 
 
 ## Results
 
-The core (quell_core) is drawn in Magic. Every slicer row below simulates its extracted netlist (capacitance only), with the other blocks from their schematics; `extracted` in the table means that. The figures come from the CI run of `.ci/run` on a clean clone of commit 5d2cb81, which ran `signoff run` on both configurations with 20 mismatch samples where a row has them, at the default seed. Sampled rows give the range over the samples.
+The core (quell_core) is drawn in Magic. Every slicer row below simulates its extracted netlist (capacitance only), with the other blocks from their schematics; `extracted` in the table means that. The figures come from the CI run of `.ci/run` on a clean clone of commit d78e126, which ran `signoff run` on both configurations with 20 mismatch samples where a row has them, at the default seed. Sampled rows give the range over the samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
@@ -81,10 +81,15 @@ The core (quell_core) is drawn in Magic. Every slicer row below simulates its ex
 | reset_test, Icarus, no corner | 0 unknown outputs | 0 | | | reset | logic |
 | noise (stretch, estimate from .noise) | | 2.77 nA rms | | | noise | extracted |
 | area (stretch) | | 1044 um2 | | | quell_core lvs | layout |
+| model_threshold, 5 samples a corner | -3 to 3 nA | -0.07 to 0.63 | -0.57 to 0.43 | 0.35 to 0.84 | model | extracted and model |
+| logic_bench, Icarus, no corner | 0 failures | 0 (42 cases) | | | logic | logic around the model |
+| flow_violations | 0 | 0 | | | flow | routed layout |
+| flow_slack_slow, 5 % derate, 400 kHz | at least 0 ns | 0.777 ns | | | flow | routed layout |
+| flow_slack_fast, 5 % derate, 400 kHz | at least 0 ns | 0.251 ns | | | flow | routed layout |
 
-quell_core's own configuration passed drc (Magic's full rules and the kit's KLayout deck), lvs and pex, and ended in SIGNOFF PASS. Its layout fault, `mirror_gate_jog_missing`, was caught by lvs. In the slicer configuration `dac_sign_gates_swapped` and `keep_rule_inverted_for_sign_one` were caught by main_function_tt, and `reference_mirror_unit_missing` is a listed miss, because it patches the core's schematic, which the slicer no longer simulates.
+quell_core's own configuration passed drc (Magic's full rules and the kit's KLayout deck), lvs and pex, and ended in SIGNOFF PASS. Its faults `mirror_gate_jog_missing` (a layout slip) and `reference_mirror_unit_missing` (the same unit left out of the schematic) were caught by lvs. In the slicer configuration `dac_sign_gates_swapped` was caught by main_function_tt, `keep_rule_inverted_for_sign_one` by logic_bench (27 of 42 cases failed), and `replica_cap_on_dummy` by model_threshold (-3.86 to 9.05 nA, three of 15 runs outside). `reference_mirror_unit_missing` is a listed miss in the slicer configuration, because no slicer bench simulates the core's schematic. The slicer configuration ended in SIGNOFF OPEN, with only that listed miss failing.
 
-The rows of the model, the controller's bench and the flow are not built yet, and stand on the pending list. The offset rows come from noiseless transients. The comparator's noise measured by S-curve (`make scurve`, extracted core) is 2.42, 2.25 and 2.24 nA at tt, ss_cold and ff_hot, above the aim of 2 nA, and the offset budget in doc/budget.rst does not close on it (`offset-noise` on the pending list). The .noise estimate at the three corners is in doc/results/noise.md.
+The model (model/quell_slicer_model.sv) takes its parameters from block runs of the whole slicer at the corner and seed of each model_threshold run, and its threshold after calibration agreed with the transistors' within 0.84 nA. The model, its equations and its records are in doc/datasheet.md. The offset rows come from noiseless transients. The comparator's noise measured by S-curve (`make scurve`, extracted core) is 2.42, 2.25 and 2.24 nA at tt, ss_cold and ff_hot, above the aim of 2 nA, and the offset budget in doc/budget.rst does not close on it (`offset-noise` on the pending list, with three recorded attempts). At the crossings the reference bias settles in up to 56.6 us against the plan's 10 us (`crossings-settling`, with three recorded attempts in doc/results/settling_attempts.md). The .noise estimate at the three corners is in doc/results/noise.md.
 
 Recorded runs outside CI, each in doc/results:
 
@@ -111,10 +116,15 @@ CPU time of each bench, as user seconds of `signoff sim` with one ngspice thread
 | power (tt) | 1 | 51 s | 51 s |
 | decision (ss_cold) | 1 in each configuration | 12 s | 24 s |
 | noise (tt) | 1 | 5 s | 5 s |
-| faults, main_function_tt | 3 | | 69 s wall |
+| model (block, delay and calib runs, tt) | 15 | about 137 s, from the runs' file times | about 2,050 s |
+| logic, reset (no corner) | 1 each | | a few seconds |
+| flow (no corner) | 1 | | about 85 s wall on 2 cores |
+| faults, main_function_tt | 2 | | |
+| fault, logic_bench | 1 | | seconds |
+| fault, model_threshold | 15 | about 137 s | 1,166 s wall, two runs at a time |
 | quell_core drc, lvs and pex | 1 | | 5 s wall |
 
-CI wall time: 1,215 s for `.ci/run` on a clean clone of the commit that added these results, with 8 cores and nothing else running, of which `signoff run` took 1,089 s for the slicer's rows and 66 s for its faults. The run that made the figures above took 1,853 s, while other jobs shared the machine (up to seven ngspice processes).
+CI wall time: 2,553 s for `.ci/run` on a clean clone of commit d78e126, with 8 cores and nothing else running, of which `signoff run` took 1,323 s for the slicer's rows and 1,167 s for its faults. This is over the 30 minutes that CI aims at. Most of the excess is the fault on model_threshold, which reruns the 15 model-bench runs two at a time. The model bench has since run its calibration deck beside its block runs, which brings one run from about 137 s to about 77 s of wall time.
 
 ## Layout of the repository
 

@@ -73,7 +73,7 @@ The 1 MHz start rate is a stretch aim. The corners are the specification's.
 
 ## Key parameters
 
-Typ is the figure at tt, and min and max span the three corners. Where a row has mismatch samples (20 a corner, at the default seed), min and max are the extremes over every sample at the three corners and typ is left blank. The CI run keeps only the largest trim magnitude of each corner. "CI run" is the run of `.ci/run` on a clean clone of commit 5d2cb81, which ran `signoff run` on both configurations. The offset rows come from noiseless transients.
+Typ is the figure at tt, and min and max span the three corners. Where a row has mismatch samples (20 a corner, at the default seed), min and max are the extremes over every sample at the three corners and typ is left blank. The CI run keeps only the largest trim magnitude of each corner. "CI run" is the run of `.ci/run` on a clean clone of commit d78e126, which ran `signoff run` on both configurations. The offset rows come from noiseless transients.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -91,8 +91,14 @@ Typ is the figure at tt, and min and max span the three corners. Where a row has
 | Input-referred noise, S-curve estimate | iref 1 uA, 400 kHz, no mismatch | 2.24 | 2.42 | 2.42 | nA rms | `make scurve` | extracted |
 | Input-referred noise, .noise estimate | iref 1 uA, no mismatch | 2.77 | 2.77 | 3.26 | nA rms | `make noise-records` | extracted |
 | Core area, bounding box | quell_core only | | 1044 | | um2 | CI run, quell_core lvs | layout |
+| Model threshold less the transistors' threshold after calibration | iref 1 uA, 5 samples a corner | -0.57 | | 0.84 | nA | CI run, model | extracted and model |
+| Failures of the controller's bench around the model | 42 cases | | 0 | | | CI run, logic | logic |
+| Controller's worst slack, 5 % derate | 400 kHz, slow and fast Liberty | 0.251 | | 0.777 | ns | CI run, flow | routed layout |
+| Controller's routing and DRC violations | | | 0 | | | CI run, flow | routed layout |
 
-The CI run gave the same decision time at ss_cold (91.1 ns, decision_time) and the same supply current at tt (5.16 uA, supply_current) as the records. The decision_time row of the quell_core configuration gave 91.0 ns at ss_cold in the same run.
+The CI run gave the same decision time at ss_cold (91.1 ns, decision_time) and the same supply current at tt (5.16 uA, supply_current) as the records.
+
+![Offset before and after trim](plots/offset_trim.png) The decision_time row of the quell_core configuration gave 91.0 ns at ss_cold in the same run.
 
 ## Calibration
 
@@ -169,4 +175,64 @@ quell_core is drawn in Magic. Its bounding box is 51.2 um by 20.4 um (1044 um2).
 
 ## Model and its agreement with the transistors
 
-The real-number model, its equations and its agreement with the transistors are described in the model's own source file.
+model/quell_slicer_model.sv is a real-number SystemVerilog model of the slicer for chip simulations. Its ports are those of the slicer without the supplies, with iin and iref as currents in amperes and idd, the supply current, as an output. It instantiates quell_sar itself, so a calibration in the model runs the controller's own RTL.
+
+### Equations
+
+The comparator compares the currents at its two ports. With the trim code (sign s, magnitude bits b5 to b0, half cell h) the port currents are
+
+- I_in = (cal ? G_copy Iref : Iin + I_leak) + s (sum of b_k g_in,k + h g_in,h) Iref
+- I_ref = G_ref Iref + (1 - s) (sum of b_k g_ref,k + h g_ref,h) Iref
+
+Each diode node follows its port current with one time constant, I_seen(t) = I + (I_seen(t0) - I) exp(-(t - t0)/tau_node). At each rising edge of start the model takes
+
+- D = I_in,seen - ((1 + e_mirror) I_ref,seen + I_os) (+ a Gaussian noise sample of sigma NOISE, off by default)
+
+and sets out to D > 0 after t_d = t_1nA - tau_reg ln(|D| / 1 nA), unless start falls first, in which case out keeps its value. In use (cal low) the threshold in terms of the detector current is therefore
+
+- Iin,threshold = (1 + e_mirror) I_ref + I_os - I_leak - s (sum of b_k g_in,k + h g_in,h) Iref
+
+The supply current is idd = Iin + G_static Iref + Q_decision f_start + I_controller f_start / 400 kHz, with f_start taken from the last start period.
+
+### Parameters
+
+The model bench (`scripts/model_bench.py`, the command bench `model`) measures every parameter in one block run of the whole slicer (bench/model_blocks.sp) at the corner and seed of the run. A bench sequencer in d_cosim takes the place of the controller, and zero-volt meters sit on the core's two ports and the DAC's two outputs. The means and sigmas below are over the 20 runs of `make model-records` at tt (extracted core).
+
+| Parameter | Symbol | Measured from | Mean | Sigma |
+|---|---|---|---|---|
+| REFERENCE_GAIN | G_ref | ref port at code +0, over iref | 0.99970 | 0.00077 |
+| COPY_GAIN | G_copy | input port with cal high, over iref | 0.99951 | 0.00109 |
+| INPUT_LEAK | I_leak | input port less the delivered iin at code +0 | -0.59 nA | 0.67 nA |
+| REF_BIT0 to REF_BIT5 | g_ref,k | DAC meter on ref with each bit alone, sign 0 | 0.00393 to 0.1280 | 0.00011 to 0.0031 |
+| IN_BIT0 to IN_BIT5 | g_in,k | DAC meter on in with each bit alone, sign 1 | 0.00390 to 0.1280 | 0.00010 to 0.0031 |
+| REF_HALF, IN_HALF | g_ref,h, g_in,h | the half cell alone on either side | 0.00232, 0.00214 | 0.00012, 0.00009 |
+| MIRROR_ERROR | e_mirror | thresholds searched at code +0 and +32, against the ref port's step | 0.0023 | 0.0089 |
+| LATCH_OFFSET | I_os | threshold at code +0 less (1 + e_mirror) I_ref | -5.0 nA | 11.7 nA |
+| NODE_TAU | tau_node | 3 dB point of the input pin's impedance (.ac) | 144 ns | 0.1 ns |
+| DECIDE_DELAY | t_1nA | start rising to out after steps to 4 and 16 nA above the threshold (bench/model_delay.sp, 1 ns steps), extrapolated to 1 nA | 87.3 ns | 4.3 ns |
+| REGENERATION_TAU | tau_reg | the same two steps | 11.5 ns | 1.4 ns |
+| STATIC_GAIN | G_static | supply current late in start low, less Iin, over iref | 2.848 | 0.010 |
+| DECISION_CHARGE | Q_decision | supply current over a period less the static part, over f_start | 3.19 pC | 0.04 pC |
+| CONTROLLER_CURRENT | I_controller | the flow's power report after done (`make flow-power`) | 0.30 uA | |
+
+The threshold searches read the delivered iin, and the port currents come from settled windows, because the port meters also carry the latch's kickback whenever a decision differs from the one before. The delay comes from a short run of its own with 1 ns steps, because the 25 ns steps of the block run shorten the regeneration by a third (doc/failures.rst, "Decision time and the time step"). It is measured at 4 nA, not 1 nA, because after a low decision the threshold can sit up to about 1 nA above the one that a bisection finds. For design, the decision bench's figures above remain the reference.
+
+### Agreement
+
+The same model bench then runs the calib deck on the transistors at the same corner and seed, runs the model through its own calibration with quell_sar and the calib bench's trimmed search (bench/model_tb.sv, Icarus), and prints the model's threshold less the transistors' (threshold_error_na). Both runs search the untrimmed threshold first, and the two agree within 1 nA in every sample, where another mismatch draw would move it by tens of nA, so the parameter runs and the transistor run see the same draw. When the model's calibration came within 1 nA of a code boundary and the transistors ended one LSB away, the model is judged at the transistors' code (doc/failures.rst, "Calibrations that end one LSB apart").
+
+| Corner | Samples | threshold_error_na | Same code | Judged at the transistors' code | Largest raw-threshold difference between the runs |
+|---|---|---|---|---|---|
+| tt | 5 | -0.07 to 0.63 nA | 5 | 0 | 0.29 nA |
+| ss_cold | 5 | -0.57 to 0.43 nA | 4 | 1 | 0.76 nA |
+| ff_hot | 5 | 0.35 to 0.84 nA | 5 | 0 | 0.23 nA |
+
+These come from the CI run (model bench, extracted core, model_threshold met against the specification's 3 nA). The 20 runs of `make model-records` at tt gave -0.84 to 0.63 nA, with the same code in 19 of them and the other judged at the transistors' code. With the planted fault replica_cap_on_dummy (Crep on the dummy node, so calibration sees 300 fF less on `in` than use), the same row in the CI run gave -3.86 to 9.05 nA, three of 15 runs outside the limit.
+
+### Records from the model
+
+- Threshold against trim code, all 128 codes with the half cell on, parameters of tt sample 1 (`make model-records`, doc/results/model_trim_codes.md). The steps between adjacent levels are 2.00 to 4.50 nA, against 4 nA nominal; the two smallest are the carries from +39 to +40 and from +55 to +56.
+- Offset after calibration over 1,000 parameter sets drawn from the block statistics of the 20 tt runs (`make model-records`, doc/results/model_draws.md): 100.0 % within 12 nA, mean 0.35 nA, sigma 1.82 nA, extremes -6.25 and 5.25 nA, no search at a code extreme. The draws are independent, so the correlation between e_mirror and I_os is lost.
+- Residual after calibration against iref from 0.6 to 1.6 uA for each of the 20 parameter sets (`make model-records`, doc/results/model_iref.md): at most 6.25 nA in magnitude, at 1.6 uA, where half an LSB is 3.2 nA. The latch offset and time constants are held at their 1 uA values in this record.
+
+![Threshold against trim code](plots/trim_threshold.png)
