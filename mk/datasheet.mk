@@ -16,11 +16,19 @@ datasheet_space := $(subst ,, )
 datasheet_sweep = $(subst $(datasheet_space),$(datasheet_comma),$(foreach pair,$(1),$(firstword $(subst :, ,$(pair)))))
 
 # Shell helpers for the tables. figure prints a run's last value of a figure,
-# or missing; view tells which netlist of quell_core a corner's runs used.
+# or missing; view tells which netlist of quell_core a corner's runs used;
+# failures writes a table's closing section from status, failures, records
+# and the name of the record.
 define DATASHEET_HELPERS
 figure() { value=$$(sed -n "s/^$$1 = \([-+0-9.eE]*\)$$/\1/p" "$$2" 2>/dev/null | tail -n 1); echo "$${value:-missing}"; }; \
 view() { if [ -f "$$1/netlists/quell_core.spice" ]; then echo extracted; \
-  elif [ -f "$$1/netlists/quell_core.schematic.spice" ]; then echo schematic; else echo missing; fi; }
+  elif [ -f "$$1/netlists/quell_core.schematic.spice" ]; then echo schematic; else echo missing; fi; }; \
+failures_section() { \
+  echo; echo "## Failures"; echo; \
+  if [ $$status -eq 0 ]; then echo "Every run printed all its figures."; \
+  else echo "Missing figures are written as missing. The logs of signoff sim are $$records.CORNER.log."; echo; \
+    if [ -n "$$failures" ]; then echo "$$failures" | tr '|' '\n' | sed -n 's/^./- &/p'; \
+    else echo "- scripts/record.sh failed (log: $(BUILD)/records/$$1.log)"; fi; fi; }
 endef
 
 .PHONY: datasheet-records supply-rate decision-overdrive plots
@@ -57,15 +65,7 @@ supply-rate: all
 	    echo "| $$corner | $$rate | $$idd | $$done_periods | $$delivered | $$core | $$run |" >> doc/results/supply_rate.md; \
 	  done; \
 	done; \
-	{ \
-	echo; \
-	echo "## Failures"; \
-	echo; \
-	if [ $$status -eq 0 ]; then echo "Every run printed all its figures."; \
-	else echo "Missing figures are written as missing. The logs of signoff sim are $$records.CORNER.log."; echo; \
-	  if [ -n "$$failures" ]; then echo "$$failures" | tr '|' '\n' | sed -n 's/^./- &/p'; \
-	  else echo "- scripts/record.sh failed (log: $(BUILD)/records/supply_rate.log)"; fi; fi; \
-	} >> doc/results/supply_rate.md; \
+	failures_section supply_rate >> doc/results/supply_rate.md; \
 	cat doc/results/supply_rate.md; \
 	exit $$status
 
@@ -109,15 +109,7 @@ decision-overdrive: all
 	    echo "| $$corner | $$overdrive | $$t_decide_ns | $$t_decide_above_ns | $$t_decide_below_ns | $$threshold_na | $$above | $$below | $$core | $$run |" >> doc/results/decision_overdrive.md; \
 	  done; \
 	done; \
-	{ \
-	echo; \
-	echo "## Failures"; \
-	echo; \
-	if [ $$status -eq 0 ]; then echo "Every run printed all its figures."; \
-	else echo "Missing figures are written as missing. The logs of signoff sim are $$records.CORNER.log."; echo; \
-	  if [ -n "$$failures" ]; then echo "$$failures" | tr '|' '\n' | sed -n 's/^./- &/p'; \
-	  else echo "- scripts/record.sh failed (log: $(BUILD)/records/decision_overdrive.log)"; fi; fi; \
-	} >> doc/results/decision_overdrive.md; \
+	failures_section decision_overdrive >> doc/results/decision_overdrive.md; \
 	cat doc/results/decision_overdrive.md; \
 	exit $$status
 

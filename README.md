@@ -124,7 +124,7 @@ CPU time of each bench, as user seconds of `signoff sim` with one ngspice thread
 | fault, model_threshold | 15 | about 137 s | 1,166 s wall, two runs at a time |
 | quell_core drc, lvs and pex | 1 | | 5 s wall |
 
-CI wall time: 2,553 s for `.ci/run` on a clean clone of commit d78e126, with 8 cores and nothing else running, of which `signoff run` took 1,323 s for the slicer's rows and 1,167 s for its faults. This is over the 30 minutes that CI aims at. Most of the excess is the fault on model_threshold, which reruns the 15 model-bench runs two at a time. The model bench has since run its calibration deck beside its block runs, which brings one run from about 137 s to about 77 s of wall time.
+CI wall time: 2,553 s for `.ci/run` on a clean clone of commit d78e126, with 8 cores and nothing else running, of which `signoff run` took 1,323 s for the slicer's rows and 1,167 s for its faults. The model bench then ran its calibration deck beside its block runs, and `.ci/run` on a clean clone of commit 6676eff took 2,120 s (1,413 s for the slicer's rows, 643 s for its faults) and gave every figure of the table above unchanged. That is still over the 30 minutes that CI aims at. Most of the excess is the fault on model_threshold, which reruns the 15 model-bench runs two at a time.
 
 ## Layout of the repository
 

@@ -196,7 +196,7 @@ The supply current is idd = Iin + G_static Iref + Q_decision f_start + I_control
 
 ### Parameters
 
-The model bench (`scripts/model_bench.py`, the command bench `model`) measures every parameter in one block run of the whole slicer (bench/model_blocks.sp) at the corner and seed of the run. A bench sequencer in d_cosim takes the place of the controller, and zero-volt meters sit on the core's two ports and the DAC's two outputs. The means and sigmas below are over the 20 runs of `make model-records` at tt (extracted core).
+The model bench (`scripts/model_bench.py`, the command bench `model`) measures every parameter but the controller's current in two block runs of the whole slicer at the corner and seed of the run, bench/model_blocks.sp for the currents and thresholds and bench/model_delay.sp for the delay. A bench sequencer in d_cosim takes the place of the controller, and zero-volt meters sit on the core's two ports and the DAC's two outputs. The means and sigmas below are over the 20 runs of `make model-records` at tt (extracted core).
 
 | Parameter | Symbol | Measured from | Mean | Sigma |
 |---|---|---|---|---|
