@@ -168,9 +168,14 @@ rule inverted for sign 1, main_function_tt still counted 0 bit errors. At tt
 the raw offset is -2.6 nA, the calibration decides sign 0, and the faulty
 line is never reached.
 
-Fix: none in the design. The fault stays in as a listed miss on the pending
-list. The controller test in ``tests/logic`` runs offsets of both signs and
-fails on the same patch (10 of 38 cases), so the slip is caught there.
+Fix: none in the design, because the design was right and the row could not
+see the slip. The fault was first kept as a listed miss. Once the core was
+drawn, the extracted core's raw offset at tt came out positive and
+main_function_tt caught it. Since the controller's self-checking bench
+around the model exists, the fault is aimed at its row, logic_bench, which
+runs offsets of both signs (27 of 42 cases failed on the patch in the CI run
+of commit d78e126). The controller test in ``tests/logic`` fails on the same
+patch too.
 
 Threshold after trim following the detector's capacitance
 ---------------------------------------------------------
