@@ -20,6 +20,20 @@ FILES = {
 SIZE_INCHES = (6, 4)
 DPI = 100
 MAX_BYTES = 100_000
+
+# CONDITIONS AND LIMITS
+# Each plot names its conditions, and draws the specification's limit where
+# one applies to what it shows.
+CONDITIONS = {
+    "offset": "iref 1 uA, 400 kHz, 20 samples a corner",
+    "decision": "1 uA on each port, 400 kHz, untrimmed, no mismatch",
+    "supply": "iref 1 uA, input at iref, no mismatch, no controller",
+    "trim": "iref 1 uA, half-LSB cell on",
+}
+OFFSET_LIMIT_NA = 12.0          # after trim
+DECISION_LIMIT_NS = 500.0       # at 1 nA, ss_cold
+SUPPLY_LIMIT_UA = 16.0          # at tt, 400 kHz
+LSB_NA = 4.0                    # nominal at iref 1 uA
 FAILED = "missing"
 MAKE_TARGET = re.compile(r"`(make [a-z0-9_-]+)`")
 SAMPLE = re.compile(r"^([a-z_]+) sample (\d+)$")
@@ -200,9 +214,13 @@ def values_view(path):
 
 
 # DRAWING
-def caption(data, bench=None):
+def caption(data, bench=None, conditions=None):
     view = {"extracted": "extracted core", "schematic": "schematic core", "model": "model"}[data["view"]]
-    return ", ".join(part for part in (data["run"], view, bench) if part)
+    return ", ".join(part for part in (data["run"], view, bench, conditions) if part)
+
+
+def limit_line(axes, value, label):
+    axes.axhline(value, color="red", linestyle="--", linewidth=1, label=label)
 
 
 def new_figure(pyplot, title, subtitle):
@@ -217,8 +235,8 @@ def failed_note(figure, failed):
         figure.text(0.01, 0.01, "Failed, not drawn: " + ", ".join(failed), fontsize=7, color="red")
 
 
-def draw_sweep(pyplot, data, title, bench, x_label, x_unit, y_label):
-    figure, axes = new_figure(pyplot, title, caption(data, bench))
+def draw_sweep(pyplot, data, title, bench, x_label, x_unit, y_label, conditions, limit, limit_label, y_range):
+    figure, axes = new_figure(pyplot, title, caption(data, bench, conditions))
     failed = []
     for corner in CORNERS:
         points = data["points"].get(corner, [])
@@ -228,6 +246,8 @@ def draw_sweep(pyplot, data, title, bench, x_label, x_unit, y_label):
             axes.plot(*zip(*drawn), marker="o", markersize=4, label=corner)
     if not axes.lines:
         raise InputError(f"{title}: no run printed a figure")
+    limit_line(axes, limit, limit_label)
+    axes.set_ylim(*y_range)
     ticks = sorted({x for points in data["points"].values() for x, _ in points})
     axes.set_xscale("log")
     axes.set_xticks(ticks, [f"{x:g}" for x in ticks])
@@ -243,7 +263,8 @@ def draw_sweep(pyplot, data, title, bench, x_label, x_unit, y_label):
 def draw_offset(pyplot, data):
     from matplotlib.ticker import MaxNLocator
 
-    figure, axes = new_figure(pyplot, "Offset before and after trim", caption(data, "calib bench"))
+    figure, axes = new_figure(pyplot, "Offset before and after trim",
+                              caption(data, "calib bench", CONDITIONS["offset"]))
     colours = dict(zip(CORNERS, ("tab:blue", "tab:orange", "tab:green")))
     for shift, corner in zip((-0.2, 0, 0.2), CORNERS):
         sides = data["offsets"][corner]
@@ -252,6 +273,8 @@ def draw_offset(pyplot, data):
                   markerfacecolor="none", color=colours[corner], label=f"{corner} before")
         axes.plot([s + shift for s in samples], [sides["after"][s] for s in samples], "o", markersize=4,
                   color=colours[corner], label=f"{corner} after")
+    limit_line(axes, OFFSET_LIMIT_NA, f"limit after trim, +-{OFFSET_LIMIT_NA:g} nA")
+    limit_line(axes, -OFFSET_LIMIT_NA, None)
     axes.xaxis.set_major_locator(MaxNLocator(integer=True))
     axes.set_xlabel("Mismatch sample")
     axes.set_ylabel("Input-referred offset (nA)")
@@ -261,12 +284,15 @@ def draw_offset(pyplot, data):
 
 
 def draw_trim(pyplot, data):
-    figure, axes = new_figure(pyplot, "Threshold against trim code", caption(data))
+    figure, axes = new_figure(pyplot, "Threshold against trim code", caption(data, conditions=CONDITIONS["trim"]))
     for sign, label in ((0, "sign 0 (to ref)"), (1, "sign 1 (to in)")):
         codes = sorted(magnitude for code_sign, magnitude in data["codes"] if code_sign == sign)
         if codes:
             positions = [magnitude if sign == 0 else -magnitude for magnitude in codes]
             axes.plot(positions, [data["codes"][(sign, magnitude)] for magnitude in codes], ".", label=label)
+    span = [-64, 64]
+    axes.plot(span, [level * LSB_NA for level in span], "--", color="grey", linewidth=1,
+              label=f"nominal step, {LSB_NA:g} nA a code")
     axes.set_xlabel("Trim code (sign and magnitude, sign 1 drawn negative)")
     axes.set_ylabel("Threshold (nA)")
     axes.grid(True, linewidth=0.3)
@@ -335,9 +361,13 @@ def main(argv):
     draw = {
         "offset": lambda: draw_offset(pyplot, data["offset"]),
         "decision": lambda: draw_sweep(pyplot, data["decision"], "Decision time against overdrive",
-                                       "decision bench", "Overdrive (nA)", "nA", "Decision time (ns)"),
+                                       "decision bench", "Overdrive (nA)", "nA", "Decision time (ns)",
+                                       CONDITIONS["decision"], DECISION_LIMIT_NS,
+                                       f"limit at 1 nA, {DECISION_LIMIT_NS:g} ns", (0, 1.1 * DECISION_LIMIT_NS)),
         "supply": lambda: draw_sweep(pyplot, data["supply"], "Supply current against start rate",
-                                     "power bench", "Start rate (kHz)", "kHz", "Supply current (uA)"),
+                                     "power bench", "Start rate (kHz)", "kHz", "Supply current (uA)",
+                                     CONDITIONS["supply"], SUPPLY_LIMIT_UA,
+                                     f"limit at 400 kHz, {SUPPLY_LIMIT_UA:g} uA", (0, 1.1 * SUPPLY_LIMIT_UA)),
         "trim": lambda: draw_trim(pyplot, data["trim"]),
     }
     for plot in requested:
