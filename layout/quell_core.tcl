@@ -8,7 +8,7 @@ array set size {
     reset   {pfet_01v8 0.5 0.5}
 }
 set pitch 10.0          ;# mirror column pitch
-set row_pitch 5.4       ;# mirror row pitch
+set axis_gap 3.0        ;# each half of the array moved out from the axis
 
 # The kit's generator puts each diffusion contact 0.145 um beyond the gate and
 # each poly contact 0.275 um (nfet) or 0.32 um (pfet) beyond the diffusion.
@@ -93,7 +93,11 @@ proc device_cell {group topc botc} {
 proc place {name group x y} {
     global size device
     box values [um $x] [um $y] [um $x] [um $y]
-    getcell quell_core_$group child 0 0 parent [um $x] [um $y]
+    if {$x > 0} {
+        getcell quell_core_$group h child 0 0 parent [um $x] [um $y]
+    } else {
+        getcell quell_core_$group child 0 0 parent [um $x] [um $y]
+    }
     set device($name) [list $group $x $y]
 }
 
@@ -174,74 +178,97 @@ set y_latch_n 1.75
 set y_latch_n_gate [expr {$y_latch_n + $latch_n_w / 2.0 + $poly_offset(nfet)}]
 set track(start) [expr {$y_latch_n_gate + 0.8}]
 set track(low) [expr {$track(start) + 0.7}]
-set track(high) [expr {$track(low) + 0.7}]
+set track(high) [expr {$track(low) + 1.0}]
 set y_latch_p_gate [expr {$track(high) + 0.8}]
 set y_vdd_low [expr {$y_latch_p_gate + 2.0}]
 set y_bottom_gate [expr {$y_vdd_low + 0.7}]
-set y_bottom_row [expr {$y_bottom_gate + $mirror_w / 2.0 + $poly_offset(pfet)}]
-set y_top_row [expr {$y_bottom_row + $row_pitch}]
-set y_top_gate [expr {$y_top_row + $mirror_w / 2.0 + $poly_offset(pfet)}]
+set y_row [expr {$y_bottom_gate + $mirror_w / 2.0 + $poly_offset(pfet)}]
+set y_top_gate [expr {$y_row + $mirror_w / 2.0 + $poly_offset(pfet)}]
+set y_gate_track [expr {$y_top_gate + 0.65}]
 set y_vdd_high [expr {$y_top_gate + 0.7}]
-set y_ref_low [expr {$y_bottom_gate - 0.65}]
-set y_in_high [expr {$y_top_gate + 0.65}]
 
-set x_edge [expr {2.5 * $pitch}]
-set x_latch_n [expr {$latch_n_l / 2.0 + 0.29 + 1.01}]
+set x_edge [expr {4 * $pitch + $axis_gap}]
+set x_latch_n [expr {$latch_n_l / 2.0 + 0.29 + 1.61}]
 set x_tail [expr {$x_latch_n + $latch_n_l / 2.0 + $contact_offset}]
 set x_start [expr {$x_tail + $start_l / 2.0 + $contact_offset}]
 set x_start_gate [expr {$x_start + $start_l / 2.0 - 0.2}]
 set x_tail_reset [expr {$x_tail - $reset_l / 2.0 - $contact_offset}]
-set x_latch_p [expr {$latch_p_l / 2.0 + 0.29 + 0.71}]
+set x_latch_p [expr {$latch_p_l / 2.0 + 0.29 + 1.21}]
 set x_reset [expr {$x_latch_p + $latch_p_l / 2.0 + 0.29 + 0.6 + $reset_l / 2.0 + 0.29}]
 
 # MIRRORS
-# Two rows of three units between dummies. Each diode sits on the axis and
-# each mirror's two outputs on a diagonal, so both mirrors share one centroid
-# and each diode lies half a row pitch (2.7 um) from it, where a single row
-# would leave it half a column pitch (5 um) away. The outputs of vin are the
-# mirror images of those of vref about the axis, so both nodes get the same
-# wiring down to the latch.
-#   name    column row     drain  drain track
+# One row, each mirror in its own half with its outputs one column either
+# side of its diode, and a dummy at each end. The halves are moved out from
+# the axis so that the inner output drops pass outside the start switches.
+#   name    column  drain  drain track
 set mirror_units {
-    MPIN1   -1  bottom  left   high
-    MPIND    0  bottom  left   diode
-    MPREF2   1  bottom  right  high
-    MPREF1  -1  top     right  low
-    MPREFD   0  top     right  diode
-    MPIN2    1  top     left   low
+    MPIN1   -2.5    left   high
+    MPIND   -1.5    left   diode
+    MPIN2   -0.5    left   high
+    MPREF2   0.5    right  high
+    MPREFD   1.5    right  diode
+    MPREF1   2.5    right  high
 }
-set row_y(bottom) $y_bottom_row
-set row_y(top) $y_top_row
-set outer_gate(bottom) bottom
-set outer_gate(top) top
-set inner_gate(bottom) top
-set inner_gate(top) bottom
 
-foreach {name column row drain target} $mirror_units {
-    place $name mirror [expr {$column * $pitch}] $row_y($row)
+proc column_x {column} {
+    global pitch axis_gap
+    set sign [expr {$column < 0 ? -1 : 1}]
+    return [expr {$column * $pitch + $sign * $axis_gap}]
+}
+
+foreach {name column drain target} $mirror_units {
+    set x [column_x $column]
+    place $name mirror $x $y_row
     set source [expr {$drain eq "left" ? "right" : "left"}]
-    set tap_x [expr {$column * $pitch + ($source eq "right" ? 0.5 : -0.5) * $pitch}]
+    set tap_x [expr {$x + ($source eq "right" ? 0.5 : -0.5) * $pitch}]
     bridge $name $source $tap_x
-    via1 [expr {$column * $pitch}] [gate $name $outer_gate($row)]
-    set x [terminal $name $drain]
+    via1 $x $y_top_gate
+    vwire m2 $x $y_top_gate $y_gate_track
     if {$target eq "diode"} {
-        strap $name $drain $inner_gate($row)
+        strap $name $drain bottom
     } else {
-        drop $x $row_y($row) $track($target)
+        drop [terminal $name $drain] $y_row $track($target)
     }
 }
 
 # Dummies: gate, drain and source all on the vdd taps either side.
-foreach column {-2 2} {
-    foreach row {bottom top} {
-        set name dummy_${row}_$column
-        place $name mirror [expr {$column * $pitch}] $row_y($row)
-        foreach side {left right} offset {-0.5 0.5} {
-            bridge $name $side [expr {($column + $offset) * $pitch}]
-            strap $name $side top
-            strap $name $side bottom
-        }
+foreach column {-3.5 3.5} {
+    set name dummy_$column
+    set x [column_x $column]
+    place $name mirror $x $y_row
+    foreach side {left right} offset {-0.5 0.5} {
+        bridge $name $side [expr {$x + $offset * $pitch}]
+        strap $name $side top
+        strap $name $side bottom
     }
+}
+
+# CENTROIDS
+# Printed from the placed coordinates, one line a matched group.
+proc centroid {names} {
+    global device
+    set x 0.0
+    set y 0.0
+    foreach name $names {
+        set x [expr {$x + [lindex $device($name) 1]}]
+        set y [expr {$y + [lindex $device($name) 2]}]
+    }
+    set count [llength $names]
+    return [list [expr {$x / $count}] [expr {$y / $count}]]
+}
+
+foreach {group names} {
+    in_diode {MPIND}
+    in_outputs {MPIN1 MPIN2}
+    ref_diode {MPREFD}
+    ref_outputs {MPREF1 MPREF2}
+    latch_n {MN1 MN2}
+    latch_p {MP1 MP2}
+    start_switches {MNST1 MNST2}
+    output_resets {MPRS1 MPRS2}
+    tail_resets {MPRT1 MPRT2}
+} {
+    set centroid_of($group) $names
 }
 
 # LATCH
@@ -263,9 +290,9 @@ foreach {side sign} {1 -1 2 1} {
 # TAPS
 htap n $y_vdd_high [expr {-$x_edge - 0.205}] [expr {$x_edge + 0.205}]
 htap n $y_vdd_low [expr {-$x_edge - 0.205}] [expr {$x_edge + 0.205}]
-for {set column -2} {$column <= 2} {incr column} {
-    foreach offset {-0.5 0.5} {
-        vtap n [expr {($column + $offset) * $pitch}] [expr {$y_vdd_low - 0.205}] [expr {$y_vdd_high + 0.205}]
+for {set boundary 0} {$boundary <= 4} {incr boundary} {
+    foreach sign {-1 1} {
+        vtap n [expr {$sign * ($boundary * $pitch + $axis_gap)}] [expr {$y_vdd_low - 0.205}] [expr {$y_vdd_high + 0.205}]
     }
 }
 rect nwell [expr {-$x_edge - 0.6}] [expr {$y_latch_p_gate - 0.3}] [expr {$x_edge + 0.6}] [expr {$y_vdd_high + 0.6}]
@@ -275,45 +302,41 @@ htap p $y_vss [expr {-$x_start - 1.2}] [expr {$x_start + 1.2}]
 # Metal2 runs along, metal3 across. Every crossing of two nets is a metal3
 # drop over a metal2 track, except the vin and vref crossover on the axis.
 
-# Mirror gates: in on the bottom channel and the top second track, ref on the
-# top channel and the bottom second track, joined across the array in metal3.
-hwire m2 $y_bottom_gate [expr {-$pitch - 0.2}] 0.2
-hwire m2 $y_top_gate [expr {-$pitch - 0.2}] [expr {0.5 * $pitch + 0.2}]
-hwire m2 $y_in_high [expr {-0.5 * $pitch - 0.2}] [expr {$pitch + 0.2}]
-hwire m2 $y_ref_low [expr {0.5 * $pitch - 0.2}] [expr {$pitch + 0.2}]
-vwire m2 $pitch $y_top_gate $y_in_high
-vwire m2 $pitch $y_bottom_gate $y_ref_low
-via2 [expr {-0.5 * $pitch}] $y_in_high
-via2 [expr {-0.5 * $pitch}] $y_bottom_gate
-vwire m3 [expr {-0.5 * $pitch}] $y_bottom_gate $y_in_high
-via2 [expr {0.5 * $pitch}] $y_top_gate
-via2 [expr {0.5 * $pitch}] $y_ref_low
-vwire m3 [expr {0.5 * $pitch}] $y_ref_low $y_top_gate
+# Mirror gates
+set x_in_end [expr {[column_x 2.5] + 0.15}]
+hwire m2 $y_gate_track [expr {-$x_in_end}] [expr {-[column_x 0.5] + 0.15}]
+hwire m2 $y_gate_track [expr {[column_x 0.5] - 0.15}] $x_in_end
 
 # Latch tracks
 # vin and vref change tracks at the axis, so that each runs half its length on
-# either track and both couple equally to start. With one fixed track each,
-# start coupled more to vref and moved the extracted threshold by several nA.
-# At the crossover vin takes metal3 and vref metal1 under it.
-set x_mirror_inner [expr {$pitch - $mirror_l / 2.0 - $contact_offset}]
-set x_mirror_outer [expr {$pitch + $mirror_l / 2.0 + $contact_offset}]
-set x_cross 0.4
+# either track and both couple equally to start. The change is drawn in metal2
+# as mirror images, and the two nets overlap only where they cross on the
+# middle line, with vin lifted to metal3 there. The first stacked crossover
+# (vin in metal3 over vref in metal1) gave vref 0.11 fF more to vss.
+set x_high_end [expr {[column_x 2.5] + $mirror_l / 2.0 + $contact_offset + 0.2}]
+set x_low_end [expr {$x_latch_n - $latch_n_l / 8.0 + 0.2}]
+set x_turn 1.0          ;# where each net leaves its high track
+set x_drop 0.25         ;# where each net reaches its low track
 set y_cross [expr {($track(low) + $track(high)) / 2.0}]
-hwire m2 $track(high) [expr {-$x_mirror_outer - 0.2}] [expr {-$x_cross + 0.14}]
-hwire m2 $track(low) [expr {$x_cross - 0.14}] [expr {$x_mirror_inner + 0.2}]
-hwire m2 $track(low) [expr {-$x_mirror_inner - 0.2}] [expr {-$x_cross + 0.13}]
-hwire m2 $track(high) [expr {$x_cross - 0.13}] [expr {$x_mirror_outer + 0.2}]
-via2 [expr {-$x_cross}] $track(high)
-via2 $x_cross $track(low)
-via1 [expr {-$x_cross}] $track(low)
-via1 $x_cross $track(high)
-foreach {layer half y_left y_right} [list \
-    m3 0.19 [expr {$track(high) + 0.165}] [expr {$track(low) - 0.165}] \
-    m1 0.18 [expr {$track(low) - 0.13}] [expr {$track(high) + 0.13}]] {
-    rect $layer [expr {-$x_cross - $half}] [expr {$y_cross - 0.15}] [expr {$x_cross + $half}] [expr {$y_cross + 0.15}]
-    rect $layer [expr {-$x_cross - $half}] $y_cross [expr {-$x_cross + $half}] $y_left
-    rect $layer [expr {$x_cross - $half}] $y_cross [expr {$x_cross + $half}] $y_right
-}
+hwire m2 $track(high) [expr {-$x_high_end}] [expr {-$x_turn + 0.15}]
+hwire m2 $track(high) [expr {$x_turn - 0.15}] $x_high_end
+hwire m2 $track(low) [expr {-$x_low_end}] [expr {-$x_drop + 0.15}]
+hwire m2 $track(low) [expr {$x_drop - 0.15}] $x_low_end
+
+# vin: lifted down from its high track, under vref, up from its low track
+vwire m2 $x_drop $track(low) $y_cross
+hwire m2 $y_cross [expr {$x_drop + 0.15}] [expr {-$x_turn - 0.15}]
+vwire m2 [expr {-$x_turn}] $y_cross $track(high)
+vwire m3 [expr {-$x_turn}] $y_cross $track(high) 0.41
+via2 [expr {-$x_turn}] $track(high)
+
+# vref: lifted all the way from its low track over vin to its high track
+via2 [expr {-$x_drop}] $track(low)
+vwire m3 [expr {-$x_drop}] $track(low) $y_cross 0.41
+hwire m3 $y_cross [expr {-$x_drop - 0.205}] [expr {$x_turn + 0.205}] 0.41
+vwire m3 $x_turn $y_cross $track(high) 0.41
+via2 $x_turn $track(high)
+
 set x_start_drop [expr {($x_reset + $x_tail_reset) / 2.0}]
 hwire m2 $track(start) [expr {-$x_start_gate - 0.2}] [expr {$x_start_gate + 0.2}]
 
@@ -353,14 +376,20 @@ set port_index 0
 foreach {name layer x y} [list \
     vdd m1 0 [expr {$y_vdd_high + 0.115}] \
     vss m1 0 [expr {$y_vss + 0.115}] \
-    in m2 [expr {0.25 * $pitch}] $y_in_high \
-    ref m2 [expr {-0.25 * $pitch}] $y_top_gate \
+    in m2 [expr {-[column_x 1.5]}] $y_gate_track \
+    ref m2 [column_x 1.5] $y_gate_track \
     start m2 0 $track(start) \
-    vin m2 [expr {-0.5 * $x_mirror_outer}] $track(high) \
-    vref m2 [expr {0.5 * $x_mirror_outer}] $track(high)] {
+    vin m2 [expr {-[column_x 2]}] $track(high) \
+    vref m2 [column_x 2] $track(high)] {
     box values [um $x] [um $y] [um $x] [um $y]
     label $name c $layer
     port make [incr port_index]
+}
+
+# CENTROID REPORT
+foreach group [lsort [array names centroid_of]] {
+    lassign [centroid $centroid_of($group)] x y
+    puts [format "centroid %-15s x %8.3f um  y %7.3f um" $group $x $y]
 }
 
 # OUTPUT
