@@ -21,3 +21,38 @@ layout-png: $(LAYOUT_DIR)/quell_core.gds
 	@command -v klayout > /dev/null || { echo "layout-png: klayout is not installed"; exit 1; }
 	klayout -zz -rd gds=$< -rd png=doc/quell_core_layout.png -r layout/png.py
 	@test -s doc/quell_core_layout.png
+
+# CORE RECORDS
+# Both records name the commit of the layout script that they were made from,
+# so they refuse a script with uncommitted changes.
+CORE_RUNS := $(BUILD)/core_threshold
+LAYOUT_COMMIT = $(shell git log -1 --format=%h -- layout/quell_core.tcl)
+
+.PHONY: core-threshold core-balance layout-committed
+
+layout-committed:
+	@git diff --quiet HEAD -- layout/quell_core.tcl || { echo "layout/quell_core.tcl has uncommitted changes"; exit 1; }
+
+core-threshold: all layout-committed
+	@rm -rf $(CORE_RUNS) && mkdir -p $(CORE_RUNS)
+	@status=0; \
+	for corner in tt ss_cold ff_hot; do \
+	  for netlist in extracted schematic; do \
+	    option=$$([ $$netlist = schematic ] && echo --schematic); \
+	    echo "decision $$corner $$netlist"; \
+	    signoff sim signoff/quell_core.toml decision --corner $$corner $$option -j 1 \
+	      --out $(CORE_RUNS)/$${netlist}_$$corner > $(CORE_RUNS)/$${netlist}_$$corner.log 2>&1 || status=1; \
+	  done; \
+	done; \
+	scripts/core_threshold.py $(CORE_RUNS) doc/results/core_threshold.md --limit 1 \
+	  --source "Made by \`make core-threshold\` from layout/quell_core.tcl at commit $(LAYOUT_COMMIT): threshold_na of the decision bench (signoff sim, no mismatch) on the extracted core and on the core's schematic, with the output latch's schematic as load in both." \
+	  || status=1; \
+	exit $$status
+
+core-balance: layout layout-committed
+	signoff extract signoff/quell_core.toml quell_core
+	@{ echo "# Coupling of vin and vref in the extracted core"; echo; \
+	  scripts/coupling_balance.py build/extracted/quell_core.spice --limit 0.02 \
+	    --source "Made by \`make core-balance\` from the extraction (capacitance only) of layout/quell_core.tcl at commit $(LAYOUT_COMMIT)."; \
+	} > doc/results/core_balance.md.new; \
+	status=$$?; mv doc/results/core_balance.md.new doc/results/core_balance.md; cat doc/results/core_balance.md; exit $$status
