@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Usage: scripts/core_threshold.py RUNS OUTPUT [--limit NA] [--source TEXT]
 import argparse
+import math
 import pathlib
 import re
 import sys
@@ -24,9 +25,12 @@ def threshold(runs, netlist, corner):
     if len(found) != 1:
         raise RecordError(f"{log}: expected one threshold_na, found {len(found)}")
     try:
-        return float(found[0])
+        value = float(found[0])
     except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
         raise RecordError(f"{log}: threshold_na is {found[0]!r}")
+    return value
 
 
 def main():
