@@ -56,3 +56,27 @@ core-balance: layout layout-committed
 	    --source "Made by \`make core-balance\` from the extraction (capacitance only) of layout/quell_core.tcl at commit $(LAYOUT_COMMIT)."; \
 	} > doc/results/core_balance.md.new; \
 	status=$$?; mv doc/results/core_balance.md.new doc/results/core_balance.md; cat doc/results/core_balance.md; exit $$status
+
+# Threshold of the extracted core at ss_cold with 0.5 fF added between vin or
+# vref and one other node, each run against the same run without it.
+COUPLING_RUNS := $(BUILD)/core_coupling
+COUPLING_PROBES := vin_in vin_ref vref_in vref_ref vref_vdd vref_vss vref_start
+
+.PHONY: core-coupling
+
+core-coupling: all layout-committed
+	@rm -rf $(COUPLING_RUNS) && mkdir -p $(COUPLING_RUNS)/runs
+	@status=0; \
+	for probe in none $(COUPLING_PROBES); do \
+	  option=$$([ $$probe = none ] || echo "--at $$probe=0.5f"); \
+	  echo "coupling $$probe"; \
+	  signoff sim bench/records.toml coupling --corner ss_cold --samples 0 -j 1 $$option \
+	    --out $(COUPLING_RUNS)/$$probe > $(COUPLING_RUNS)/$$probe.log 2>&1 || status=1; \
+	  for run in $(COUPLING_RUNS)/$$probe/spec/coupling/*/; do \
+	    ln -s "$$(realpath $$run)" $(COUPLING_RUNS)/runs/$${probe}_$$(basename $$run); \
+	  done; \
+	done; \
+	{ echo "# Threshold against added coupling on vin and vref"; echo; \
+	  echo "Made by \`make core-coupling\` from layout/quell_core.tcl at commit $(LAYOUT_COMMIT): bench/coupling.sp (the decision bench's threshold search) on the extracted core at ss_cold without mismatch, once as drawn (run none) and once with 0.5 fF added between the two nodes that name the run. The search resolves 0.25 nA."; \
+	  echo; scripts/figures.sh $(COUPLING_RUNS)/runs; } > doc/results/core_coupling.md.new || status=1; \
+	mv doc/results/core_coupling.md.new doc/results/core_coupling.md; cat doc/results/core_coupling.md; exit $$status
