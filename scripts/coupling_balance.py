@@ -10,11 +10,13 @@ SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)f?$", re.I)
 
 # Each term pairs a coupling of vin with the one of vref that the circuit's
-# left-right exchange (vin with vref, in with ref) maps it onto.
+# left-right exchange (vin with vref, in with ref) maps it onto. The diode
+# nodes in and ref are as quiet as the supplies, so their sum is a term too.
 TERMS = (
     ("vdd", ("vin", "vdd"), ("vref", "vdd")),
     ("vss", ("vin", "vss"), ("vref", "vss")),
     ("start", ("vin", "start"), ("vref", "start")),
+    ("in and ref", ("vin", "in", "ref"), ("vref", "in", "ref")),
     ("own diode", ("vin", "in"), ("vref", "ref")),
     ("other diode", ("vin", "ref"), ("vref", "in")),
 )
@@ -73,10 +75,13 @@ def couplings(path):
 
 
 def value(pairs, nodes):
-    key = frozenset(nodes)
-    if key not in pairs:
-        raise BalanceError(f"no capacitance between {nodes[0]} and {nodes[1]}")
-    return pairs[key] * 1e15
+    total = 0.0
+    for node in nodes[1:]:
+        key = frozenset((nodes[0], node))
+        if key not in pairs:
+            raise BalanceError(f"no capacitance between {nodes[0]} and {node}")
+        total += pairs[key]
+    return total * 1e15
 
 
 def main():
@@ -100,7 +105,7 @@ def main():
     print("| Term | vin to | C (fF) | vref to | C (fF) | Difference (fF) |")
     print("|---|---|---|---|---|---|")
     for name, a, b, left, right in rows:
-        print(f"| {name} | {a[1]} | {left:.4f} | {b[1]} | {right:.4f} | {left - right:+.4f} |")
+        print(f"| {name} | {' + '.join(a[1:])} | {left:.4f} | {' + '.join(b[1:])} | {right:.4f} | {left - right:+.4f} |")
     print()
     print("Same node, no limit:")
     print()

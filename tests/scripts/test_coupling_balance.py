@@ -8,7 +8,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "coupling"
 SCRIPT = ROOT / "scripts" / "coupling_balance.py"
 FIGURE = re.compile(r"^([a-z_]+) = (\S+)$", re.M)
-ROW = re.compile(r"^\| ([a-z ]+) \| \w+ \| [0-9.]+ \| \w+ \| [0-9.]+ \| ([-+][0-9.]+) \|$", re.M)
+ROW = re.compile(r"^\| ([a-z ]+) \| [\w +]+ \| [0-9.]+ \| [\w +]+ \| [0-9.]+ \| ([-+][0-9.]+) \|$", re.M)
 
 
 def run(case, *options):
@@ -33,6 +33,7 @@ failures += report("vdd difference keeps its sign", rows.get("vdd") == "-0.0050"
 failures += report("vss difference keeps its sign", rows.get("vss") == "+0.0100")
 failures += report("own diode pairs vin-in with vref-ref", rows.get("own diode") == "+0.0000")
 failures += report("other diode pairs vin-ref with vref-in", rows.get("other diode") == "+0.0100")
+failures += report("in and ref summed for each node", rows.get("in and ref") == "+0.0100")
 
 # WORST IN BOTH ORDERS
 code, figures, rows = run("vss_worst.spice", "--limit", "0.02")

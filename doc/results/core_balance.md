@@ -7,6 +7,7 @@ Made by `make core-balance` from the extraction (capacitance only) of layout/que
 | vdd | vdd | 4.0170 | vdd | 4.0336 | -0.0166 |
 | vss | vss | 5.2211 | vss | 5.2198 | +0.0013 |
 | start | start | 1.3256 | start | 1.3297 | -0.0042 |
+| in and ref | in + ref | 1.4244 | in + ref | 1.4132 | +0.0112 |
 | own diode | in | 1.3832 | ref | 1.3832 | +0.0000 |
 | other diode | ref | 0.0412 | in | 0.0300 | +0.0112 |
 
