@@ -314,3 +314,31 @@ Fix: the model bench measures the delay in a short run of its own
 (bench/model_delay.sp, 1 ns steps) at the threshold that its block run found.
 The whole-circuit benches keep 25 ns, because they judge decisions and
 thresholds, not times.
+
+Mirror diodes off their outputs' centroid
+-----------------------------------------
+
+The first core layout had two mirror rows, each diode on the axis and its
+outputs on a diagonal, so each diode lay 2.7 um from its outputs' centroid,
+the two mirrors in opposite directions. With 1 mV more on the top row's
+units, the extracted threshold at ss_cold moved from +2.1 to +9.6 nA. Only
+the top row lay 1.62 um from the well edge.
+
+Fix: one row of eight units, each mirror's outputs one column either side of
+its own diode, dummies at both ends, and every unit at the same distance from
+the well edges. The first attempt at the row put the drop from MPIN2's drain
+0.3 um from the tail drop of the left reset switch, so each half of the row
+is moved 3 um out from the axis.
+
+Supply coupling of the stacked crossover
+----------------------------------------
+
+With vin in metal3 over vref in metal1 at the crossover, vref had 0.113 fF
+more to vss and 0.040 fF more to vdd, about +3 nA at ss_cold. Redrawn with
+vin lifted to metal3 only where it crossed vref in metal2, vin had 0.045 fF
+more to vss instead.
+
+Fix: the two paths are mirror images in metal2, vref is drawn in metal3
+through the whole change, and vin carries a metal3 strip over its riser. The
+terms agree within 0.017 fF (``make core-balance``), and the extracted
+threshold is within 0.50 nA of the schematic's at every corner.
