@@ -321,8 +321,8 @@ Mirror diodes off their outputs' centroid
 The first core layout had two mirror rows, each diode on the axis and its
 outputs on a diagonal, so each diode lay 2.7 um from its outputs' centroid,
 the two mirrors in opposite directions. With 1 mV more on the top row's
-units, the extracted threshold at ss_cold moved from +2.1 to +9.6 nA. Only
-the top row lay 1.62 um from the well edge.
+units in the extracted netlist, the threshold at ss_cold moved from +2.1 to
++9.6 nA. Only the top row lay 1.62 um from the well edge.
 
 Fix: one row of eight units, each mirror's outputs one column either side of
 its own diode, dummies at both ends, and every unit at the same distance from
