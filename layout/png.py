@@ -34,8 +34,11 @@ while not layer.at_end():
     node.visible = f"{node.source_layer}/{node.source_datatype}" in SHOWN
     layer.next()
 
+# Height follows the cell's shape, with a margin for the zoom.
+box = view.active_cellview().layout().top_cell().dbbox()
+height = max(240, round(1200 * box.height() / box.width() * 1.15))
 view.zoom_fit()
-view.save_image(png, 1200, 560)
+view.save_image(png, 1200, height)
 size = os.path.getsize(png)
 print(f"wrote {png} ({size} bytes)")
 if size > 100_000:

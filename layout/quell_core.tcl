@@ -90,6 +90,8 @@ proc device_cell {group topc botc} {
     sky130::sky130_fd_pr__${kind}_draw $parameters
 }
 
+# Devices right of the axis are flipped, so that each is the mirror image of
+# its partner on the left.
 proc place {name group x y} {
     global size device
     box values [um $x] [um $y] [um $x] [um $y]
