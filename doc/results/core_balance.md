@@ -1,6 +1,6 @@
 # Coupling of vin and vref in the extracted core
 
-Made by `make core-balance` from the extraction (capacitance only) of layout/quell_core.tcl at commit 478c0d2.
+Made by `make core-balance` from the extraction (capacitance only) of layout/quell_core.tcl at commit 8f53294.
 
 | Term | vin to | C (fF) | vref to | C (fF) | Difference (fF) |
 |---|---|---|---|---|---|

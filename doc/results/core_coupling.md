@@ -1,6 +1,6 @@
 # Threshold against added coupling on vin and vref
 
-Made by `make core-coupling` from layout/quell_core.tcl at commit 478c0d2: bench/coupling.sp (the decision bench's threshold search) on the extracted core at ss_cold without mismatch, once as drawn (run none) and once with 0.5 fF added between the two nodes that name the run. The search resolves 0.25 nA.
+Made by `make core-coupling` from layout/quell_core.tcl at commit 8f53294: bench/coupling.sp (the decision bench's threshold search) on the extracted core at ss_cold without mismatch, once as drawn (run none) and once with 0.5 fF added between the two nodes that name the run. The search resolves 0.25 nA.
 
 | Run | Figure | Value |
 |---|---|---|

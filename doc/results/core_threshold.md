@@ -1,6 +1,6 @@
 # Threshold of the extracted core against its schematic
 
-Made by `make core-threshold` from layout/quell_core.tcl at commit 478c0d2: threshold_na of the decision bench (signoff sim, no mismatch) on the extracted core and on the core's schematic, with the output latch's schematic as load in both.
+Made by `make core-threshold` from layout/quell_core.tcl at commit 8f53294: threshold_na of the decision bench (signoff sim, no mismatch) on the extracted core and on the core's schematic, with the output latch's schematic as load in both.
 
 | Corner | Extracted (nA) | Schematic (nA) | Difference (nA) |
 |---|---|---|---|
