@@ -174,7 +174,7 @@ supply terms (vref 0.113 fF more to vss and 0.040 fF more to vdd) gave about
 +3 nA.
 
 The balance of the present extraction (``make core-balance``, results in
-``doc/results/core_balance.md``, layout script at commit 478c0d2):
+``doc/results/core_balance.md``, layout script at commit 8f53294):
 
 .. list-table::
    :header-rows: 1
