@@ -224,13 +224,15 @@ cell as drawn.
 Routing rule for the levels above
 ---------------------------------
 
-- Wherever vin and vref are wired, in every block that touches them (the
-  output latch included), their capacitance to vdd, to vss, to ``in`` and
-  ``ref`` together and to start must agree within 0.02 fF.
-- Nothing runs over or beside one of them alone. A wire that crosses one must
-  cross the other in the same way.
+- In every block that touches vin and vref (the output latch included),
+  their capacitance to vdd, to vss and to start must agree within 0.02 fF.
+- Their capacitance to ``in`` and ``ref`` must agree within 0.02 fF in the
+  same way, taken together and as exchanged pairs (vin to ``in`` against
+  vref to ``ref``, vin to ``ref`` against vref to ``in``).
+- Nothing runs over one of them alone. A wire that crosses one must cross
+  the other in the same way.
 - Because start weighs four times as much as the quiet nodes, 0.02 fF on
-  start is worth 1.6 nA, and a start wire should be kept away from both.
+  start is worth 1.6 nA, so start wiring should be kept away from both.
 
 Taps
 ----
