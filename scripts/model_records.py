@@ -2,7 +2,9 @@
 # Usage: scripts/model_records.py codes RUN OUTPUT
 #        scripts/model_records.py draws RUNS OUTPUT
 #        scripts/model_records.py iref RUNS OUTPUT
-# RUN is one model-bench run folder (its command.log), RUNS a folder of them.
+#        scripts/model_records.py noise CORNERS OUTPUT CORNER=SIGMA_NA ...
+# RUN is one model-bench run folder (its command.log), RUNS a folder of them,
+# CORNERS a folder of RUNS named after their corners.
 import math
 import pathlib
 import random
@@ -18,8 +20,13 @@ POINT = re.compile(r"^point (\d+) window_ok (\d) threshold_na ([-+0-9.]+) sign (
 FSTART = 400e3
 LIMIT_NA = 12.0
 DRAWS = 1000
+NOISE_DRAWS = 5000              # the 99.9 % point needs a tail
 SEED = 1
 IREFS_UA = [0.6, 0.8, 1.0, 1.2, 1.4, 1.6]
+VOTES = [1, 3, 5]
+MARGIN_NA = 8.0                 # 99.9 % point of the offset after calibration
+POINT_FRACTION = 0.999
+OVERDRIVES_NA = [1, 2, 4, 8, 12, 16]
 
 
 class RecordError(Exception):
@@ -255,13 +262,141 @@ def iref_sweep(runs, output):
     pathlib.Path(output).write_text("\n".join(text) + "\n")
 
 
+def quantile_of_magnitude(values, fraction):
+    """The smallest magnitude that at least fraction of the values lie within."""
+    if not values:
+        raise RecordError("no offsets to rank")
+    ordered = sorted(abs(value) for value in values)
+    return ordered[max(0, math.ceil(fraction * len(ordered)) - 1)]
+
+
+def wrong_probability(overdrive_na, offset_na, sigma_na):
+    """Chance that one comparison at iref plus or minus the overdrive is decided wrong, both signs averaged."""
+    def below(x):
+        return 0.5 * math.erfc(x / math.sqrt(2))
+    return 0.5 * (below((overdrive_na - offset_na) / sigma_na) + below((overdrive_na + offset_na) / sigma_na))
+
+
+def noisy_calibrations(drawn, iref, sigma_na, votes, seed_base):
+    """Each set calibrates with noise on every comparison. The code that it ends on is then
+    forced on the same set without noise, and the threshold found at that code."""
+    noisy = [(dict(parameters, NOISE=sigma_na * 1e-9, SEED=seed_base + index, VOTES=votes), iref, None)
+             for index, parameters in enumerate(drawn)]
+    codes_reached = [(sign, magnitude) for _, _, sign, magnitude in run_points(noisy)]
+    forced = [(dict(parameters, VOTES=votes), iref, code) for parameters, code in zip(drawn, codes_reached)]
+    # A wrong early decision can leave the threshold beyond the calib bench's
+    # +-32 nA, so the search spans +-512 nA here.
+    results = run_points(forced, span=2048, steps=12)
+    if not all(ok for ok, _, _, _ in results):
+        raise RecordError("a forced code put the threshold beyond +-512 nA")
+    return [threshold for _, threshold, _, _ in results], codes_reached
+
+
+def noise(corners_folder, output, sigmas):
+    rows = []
+    offsets_of = {}
+    for corner_index, (corner, sigma_na) in enumerate(sigmas.items()):
+        runs = pathlib.Path(corners_folder) / corner
+        sets = read_runs(runs)
+        stats = statistics_of([parameters for _, parameters in sets])
+        iref = read_parameters(runs / sets[0][0])[1]
+        drawn = draw(stats, NOISE_DRAWS, SEED)
+        quiet = run_points([(parameters, iref, None) for parameters in drawn])
+        if not all(ok for ok, _, _, _ in quiet):
+            raise RecordError(f"{corner}: a noiseless calibration left the search window")
+        rows.append((corner, sigma_na, len(sets), "none", [threshold for _, threshold, _, _ in quiet],
+                     sum(1 for _, _, _, magnitude in quiet if magnitude == 63)))
+        for votes in VOTES:
+            offsets, reached = noisy_calibrations(drawn, iref, sigma_na, votes, 1 + 100000 * corner_index)
+            offsets_of[corner, votes] = offsets
+            rows.append((corner, sigma_na, len(sets), str(votes), offsets,
+                         sum(1 for _, magnitude in reached if magnitude == 63)))
+
+    # VOTES
+    keeping = [votes for votes in VOTES
+               if all(quantile_of_magnitude(offsets_of[corner, votes], POINT_FRACTION) <= MARGIN_NA
+                      for corner in sigmas)]
+    chosen = keeping[0] if keeping else VOTES[-1]
+
+    text = ["# Offset after calibration with comparator noise",
+            "",
+            f"Made by `make noise-votes`, which runs `scripts/model_records.py noise {corners_folder} {output}`",
+            "with the S-curve sigma of each corner, from the real-number model. The block statistics of each",
+            "corner are the mean and sigma of every model parameter over the model-bench runs in its folder",
+            f"(extracted core). We drew {NOISE_DRAWS} parameter sets from independent Gaussians (seed {SEED}), the same",
+            "sets at every vote count. Each set calibrates with Gaussian noise of the corner's sigma on every",
+            "comparison (seeded, one seed a set). The code that the calibration ends on is then forced on the",
+            "same set without noise and its threshold found by bisection over +-512 nA in 0.25 nA",
+            "steps, so the offset is the threshold that the chip keeps. The rows without votes are the",
+            "noiseless calibrations.",
+            "",
+            f"| Corner | Sigma (nA) | Runs | Votes | Within +-{LIMIT_NA:g} nA | Worst (nA) | 99.9 % point (nA) "
+            "| Mean (nA) | Sigma of offset (nA) | At magnitude 63 |",
+            "|---|---|---|---|---|---|---|---|---|---|"]
+    for corner, sigma_na, runs, votes, offsets, extremes in rows:
+        within = sum(1 for offset in offsets if abs(offset) <= LIMIT_NA) / len(offsets)
+        worst = max(offsets, key=abs)
+        text.append(f"| {corner} | {sigma_na:.2f} | {runs} | {votes} | {within * 100:.1f} % | {worst:.2f} | "
+                    f"{quantile_of_magnitude(offsets, POINT_FRACTION):.2f} | {statistics.fmean(offsets):.2f} | "
+                    f"{statistics.stdev(offsets):.2f} | {extremes} |")
+    text += ["",
+             f"The margin is the 99.9 % point within {MARGIN_NA:g} nA at every corner. "
+             + (f"The fewest votes that keep it at every corner: {chosen}." if keeping
+                else "No vote count keeps it at every corner."),
+             "",
+             "## Wrong decisions in use",
+             "",
+             "The chance that one comparison at iref plus or minus the overdrive is decided wrong, from the",
+             "corner's sigma as a Gaussian noise at the input. The mean is taken over both input signs and",
+             f"the offsets after calibration with {chosen} {'vote' if chosen == 1 else 'votes'} a decision above. "
+             "The last column puts the input on the",
+             "near side of the threshold when it lies at the 99.9 % point of those offsets.",
+             "",
+             "| Corner | Sigma (nA) | Overdrive (nA) | No offset | Mean over offsets | 99.9 % offset (nA) "
+             "| At the 99.9 % offset |",
+             "|---|---|---|---|---|---|---|"]
+    for corner, sigma_na in sigmas.items():
+        offsets = offsets_of[corner, chosen]
+        point = quantile_of_magnitude(offsets, POINT_FRACTION)
+        for overdrive in OVERDRIVES_NA:
+            zero = wrong_probability(overdrive, 0.0, sigma_na)
+            mean = statistics.fmean(wrong_probability(overdrive, offset, sigma_na) for offset in offsets)
+            near = 0.5 * math.erfc((overdrive - point) / sigma_na / math.sqrt(2))
+            text.append(f"| {corner} | {sigma_na:.2f} | {overdrive} | {zero:.2e} | {mean:.2e} | {point:.2f} "
+                        f"| {near:.2e} |")
+    pathlib.Path(output).write_text("\n".join(text) + "\n")
+    if not keeping:
+        raise RecordError(f"no vote count keeps the 99.9 % point within {MARGIN_NA:g} nA at every corner")
+    return chosen
+
+
+def sigma_arguments(arguments):
+    sigmas = {}
+    for argument in arguments:
+        corner, _, value = argument.partition("=")
+        try:
+            sigma = float(value)
+        except ValueError:
+            raise RecordError(f"{argument!r} is not CORNER=SIGMA_NA")
+        if not corner or not math.isfinite(sigma) or sigma <= 0:
+            raise RecordError(f"{argument!r} is not CORNER=SIGMA_NA")
+        sigmas[corner] = sigma
+    if not sigmas:
+        raise RecordError("no corner given")
+    return sigmas
+
+
 def main(arguments):
-    commands = {"codes": codes, "draws": draws, "iref": iref_sweep}
-    if len(arguments) != 3 or arguments[0] not in commands:
-        print(__doc__ or "usage: model_records.py codes|draws|iref INPUT OUTPUT", file=sys.stderr)
+    commands = {"codes": codes, "draws": draws, "iref": iref_sweep, "noise": None}
+    if len(arguments) < 3 or arguments[0] not in commands or (arguments[0] != "noise" and len(arguments) != 3):
+        print("usage: model_records.py codes|draws|iref INPUT OUTPUT, or noise CORNERS OUTPUT CORNER=SIGMA_NA ...",
+              file=sys.stderr)
         return 2
     try:
-        commands[arguments[0]](arguments[1], arguments[2])
+        if arguments[0] == "noise":
+            noise(arguments[1], arguments[2], sigma_arguments(arguments[3:]))
+        else:
+            commands[arguments[0]](arguments[1], arguments[2])
     except RecordError as error:
         print(f"model_records: {error}", file=sys.stderr)
         return 1

@@ -2,6 +2,7 @@
 import importlib.util
 import pathlib
 import sys
+import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "model"
@@ -64,6 +65,35 @@ nominal["REF_HALF"] = nominal["IN_HALF"] = 0.5 / 250
 result = records.run_points([(nominal, 1e-6, None), (dict(nominal, LATCH_OFFSET=-37.3e-9), 1e-6, None)])
 check("positive offset", result[0] == (True, -0.5, 1, 9), str(result[0]))
 check("negative offset", result[1] == (True, 0.75, 0, 9), str(result[1]))
+
+# NOISE RECORD
+check("wrong decision at one sigma", 0.1586 < records.wrong_probability(2.0, 0.0, 2.0) < 0.1587,
+      str(records.wrong_probability(2.0, 0.0, 2.0)))
+check("wrong decision with the offset at the overdrive",
+      abs(records.wrong_probability(2.0, 2.0, 2.0) - 0.5 * (0.5 + 0.0227501)) < 1e-6,
+      str(records.wrong_probability(2.0, 2.0, 2.0)))
+check("magnitude point, one order", records.quantile_of_magnitude([1.0, -5.0, 3.0], 0.999) == 5.0)
+check("magnitude point, other order", records.quantile_of_magnitude([3.0, -5.0, 1.0], 0.999) == 5.0)
+check("magnitude median", records.quantile_of_magnitude([-5.0, 3.0, 1.0], 0.5) == 3.0)
+raises("no offsets", records.quantile_of_magnitude, [], 0.999)
+check("sigma arguments", records.sigma_arguments(["tt=2.42", "ff_hot=2.24"]) == {"tt": 2.42, "ff_hot": 2.24})
+for garbled in (["tt"], ["tt=abc"], ["tt=-1"], ["=2"], []):
+    raises(f"sigma arguments {garbled}", records.sigma_arguments, garbled)
+
+# Every parameter equal in both runs, so every drawn set is the known
+# answer above: sign 1, magnitude 9, threshold 0.5 nA below iref. A sigma of
+# 0.01 nA never moves a decision there, and one vote keeps the margin. With
+# 30 nA no vote count does, and the record says so and fails.
+records.NOISE_DRAWS = 8
+with tempfile.TemporaryDirectory() as folder:
+    output = pathlib.Path(folder) / "noise.md"
+    chosen = records.noise(CASES / "noise", output, {"quiet": 0.01})
+    text = output.read_text()
+    check("quiet corner keeps the margin with one vote", chosen == 1, str(chosen))
+    check("quiet corner offsets", "| quiet | 0.01 | 2 | 5 | 100.0 % | -0.50 | 0.50 |" in text, text)
+    raises("loud corner", records.noise, CASES / "noise", output, {"quiet": 0.01, "loud": 30.0})
+    check("loud corner written", "No vote count keeps it at every corner." in output.read_text())
+    raises("missing corner", records.noise, CASES / "noise", output, {"no_such_corner": 2.0})
 
 if failures:
     print("\n".join(failures))
