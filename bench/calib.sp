@@ -49,10 +49,12 @@ let value = v(vdd) / 2
 set half_vdd = "$&value"
 let value = 90 / v(probe_fstart)
 set tstop = "$&value"
+let value = v(probe_maxstep)
+set maxstep = "$&value"
 
 save v(out) v(start) v(rst_n) v(done) v(raw_ok) v(trim_ok) v(raw_park) v(trim_park) v(finished)
 + v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vin_meter) i(vref_meter)
-tran 2n $tstop 0 25n
+tran 2n $tstop 0 $maxstep
 let fstart = $fstart
 let half_vdd = $half_vdd
 let tstop = $tstop

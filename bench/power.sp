@@ -30,9 +30,11 @@ let value = v(vdd) / 2
 set half_vdd = "$&value"
 let value = 60.5 / v(probe_fstart)
 set tstop = "$&value"
+let value = v(probe_maxstep)
+set maxstep = "$&value"
 
 save v(done) i(vdd) i(vin_meter) i(vref_meter)
-tran 2n $tstop 0 25n
+tran 2n $tstop 0 $maxstep
 let fstart = $fstart
 let half_vdd = $half_vdd
 let tstop = $tstop
