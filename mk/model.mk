@@ -24,12 +24,12 @@ model-records: model-runs
 # NOISE AND VOTES
 # Model-bench runs at every corner give each corner's block statistics, and
 # the model calibrates drawn sets with the corner's S-curve sigma on every
-# comparison at 1, 3 and 5 votes. The sigmas are those of doc/results/scurve.md.
+# comparison at 1, 3, 5 and 7 votes. The sigmas are those of doc/results/scurve.md.
 .PHONY: noise-votes noise-votes-runs
 
 NOISE_VOTES_RUNS := $(BUILD)/noise_votes
-NOISE_VOTES_SAMPLES := 10
-NOISE_VOTES_SIGMAS := tt=2.42 ss_cold=2.25 ff_hot=2.24
+NOISE_VOTES_SAMPLES := 4
+NOISE_VOTES_SIGMAS := tt=2.26 ss_cold=2.46 ff_hot=2.23
 
 noise-votes-runs: all
 	@mkdir -p $(NOISE_VOTES_RUNS)

@@ -5,6 +5,7 @@
 #        scripts/model_records.py noise CORNERS OUTPUT CORNER=SIGMA_NA ...
 # RUN is one model-bench run folder (its command.log), RUNS a folder of them,
 # CORNERS a folder of RUNS named after their corners.
+import concurrent.futures
 import math
 import pathlib
 import random
@@ -21,9 +22,11 @@ FSTART = 400e3
 LIMIT_NA = 12.0
 DRAWS = 1000
 NOISE_DRAWS = 5000              # the 99.9 % point needs a tail
+JOBS = 2
+CHUNK = 250                     # points in one Icarus bench
 SEED = 1
 IREFS_UA = [0.6, 0.8, 1.0, 1.2, 1.4, 1.6]
-VOTES = [1, 3, 5]
+VOTES = [1, 3, 5, 7]
 MARGIN_NA = 8.0                 # 99.9 % point of the offset after calibration
 POINT_FRACTION = 0.999
 OVERDRIVES_NA = [1, 2, 4, 8, 12, 16]
@@ -137,18 +140,24 @@ def bench_text(points, span=128, steps=8):
 
 
 def run_points(points, span=128, steps=8):
-    with tempfile.TemporaryDirectory() as folder:
-        bench = pathlib.Path(folder) / "records_tb.sv"
-        bench.write_text(bench_text(points, span, steps))
-        binary = pathlib.Path(folder) / "records_tb.vvp"
-        sources = [bench, ROOT / "bench/model_driver.sv", ROOT / "model/quell_slicer_model.sv",
-                   ROOT / "rtl/quell_sar.sv"]
-        compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(source) for source in sources],
-                                  capture_output=True, text=True)
-        if compiled.returncode != 0:
-            raise RecordError(f"iverilog failed:\n{compiled.stderr}")
-        ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
-    return parse_points(ran.stdout, len(points), ran.returncode)
+    # iverilog's time grows faster than the number of instances, so large
+    # sets run as several benches.
+    results = []
+    for first in range(0, len(points), CHUNK):
+        chunk = points[first:first + CHUNK]
+        with tempfile.TemporaryDirectory() as folder:
+            bench = pathlib.Path(folder) / "records_tb.sv"
+            bench.write_text(bench_text(chunk, span, steps))
+            binary = pathlib.Path(folder) / "records_tb.vvp"
+            sources = [bench, ROOT / "bench/model_driver.sv", ROOT / "model/quell_slicer_model.sv",
+                       ROOT / "rtl/quell_sar.sv"]
+            compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary)]
+                                      + [str(source) for source in sources], capture_output=True, text=True)
+            if compiled.returncode != 0:
+                raise RecordError(f"iverilog failed:\n{compiled.stderr}")
+            ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+        results += parse_points(ran.stdout, len(chunk), ran.returncode)
+    return results
 
 
 def parse_points(text, count, returncode=0):
@@ -292,6 +301,13 @@ def noisy_calibrations(drawn, iref, sigma_na, votes, seed_base):
     return [threshold for _, threshold, _, _ in results], codes_reached
 
 
+def controller_votes():
+    match = re.search(r"parameter int VOTES = (\d+)", (ROOT / "rtl" / "quell_sar.sv").read_text())
+    if not match:
+        raise RecordError("rtl/quell_sar.sv has no default VOTES")
+    return int(match.group(1))
+
+
 def noise(corners_folder, output, sigmas):
     rows = []
     offsets_of = {}
@@ -306,8 +322,11 @@ def noise(corners_folder, output, sigmas):
             raise RecordError(f"{corner}: a noiseless calibration left the search window")
         rows.append((corner, sigma_na, len(sets), "none", [threshold for _, threshold, _, _ in quiet],
                      sum(1 for _, _, _, magnitude in quiet if magnitude == 63)))
-        for votes in VOTES:
-            offsets, reached = noisy_calibrations(drawn, iref, sigma_na, votes, 1 + 100000 * corner_index)
+        # Each vote count is one Icarus run of its own, so they run side by side.
+        with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
+            results = list(pool.map(lambda votes: noisy_calibrations(drawn, iref, sigma_na, votes,
+                                                                     1 + 100000 * corner_index), VOTES))
+        for votes, (offsets, reached) in zip(VOTES, results):
             offsets_of[corner, votes] = offsets
             rows.append((corner, sigma_na, len(sets), str(votes), offsets,
                          sum(1 for _, magnitude in reached if magnitude == 63)))
@@ -316,7 +335,7 @@ def noise(corners_folder, output, sigmas):
     keeping = [votes for votes in VOTES
                if all(quantile_of_magnitude(offsets_of[corner, votes], POINT_FRACTION) <= MARGIN_NA
                       for corner in sigmas)]
-    chosen = keeping[0] if keeping else VOTES[-1]
+    chosen = keeping[0] if keeping else controller_votes()
 
     text = ["# Offset after calibration with comparator noise",
             "",
@@ -342,7 +361,7 @@ def noise(corners_folder, output, sigmas):
     text += ["",
              f"The margin is the 99.9 % point within {MARGIN_NA:g} nA at every corner. "
              + (f"The fewest votes that keep it at every corner: {chosen}." if keeping
-                else "No vote count keeps it at every corner."),
+                else f"No vote count keeps it at every corner, and the controller keeps its {chosen} votes."),
              "",
              "## Wrong decisions in use",
              "",
