@@ -1,6 +1,6 @@
 # CONTROLLER COSIMULATION
 COSIM_LIBS := $(BUILD)/cosim/quell_sar_cosim.so $(BUILD)/cosim/calib_seq_cosim.so \
-  $(BUILD)/cosim/model_seq_cosim.so
+  $(BUILD)/cosim/model_seq_cosim.so $(BUILD)/cosim/setup_seq_cosim.so $(BUILD)/cosim/powerup_seq_cosim.so
 
 .PHONY: cosim test-logic
 
@@ -10,6 +10,8 @@ $(COSIM_LIBS): mk/logic.mk
 $(BUILD)/cosim/quell_sar_cosim.so: bench/quell_sar_cosim.sv rtl/quell_sar.sv
 $(BUILD)/cosim/calib_seq_cosim.so: bench/calib_seq_cosim.sv bench/calib_seq.sv
 $(BUILD)/cosim/model_seq_cosim.so: bench/model_seq_cosim.sv bench/model_seq.sv
+$(BUILD)/cosim/setup_seq_cosim.so: bench/setup_seq_cosim.sv bench/step_seq.sv
+$(BUILD)/cosim/powerup_seq_cosim.so: bench/powerup_seq_cosim.sv bench/step_seq.sv
 
 # vlnggen takes its output name from a .v source only, so with .sv sources it
 # writes a file called .so. That file is not used: every library is linked again

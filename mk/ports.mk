@@ -1,0 +1,95 @@
+# PORT RULES AND DRIFT
+# Records of the power-up order, the input setup time and the drift of the
+# threshold after calibration. They take longer than CI allows, so the tables
+# are committed in doc/results, and each is written even when a run fails.
+# Each target copies the core's layout once, because it can be rebuilt while
+# the runs go on.
+
+PORTS_CONFIG := bench/ports.toml
+PORTS_RUNS := $(BUILD)/ports
+PORTS_JOBS := 3
+
+POWERUP_CORNERS := tt,ss_cold,ff_hot,sf_low_hot,sf_high_hot
+SETUP_CORNERS := tt,ss_cold,ff_hot
+SETUP_LEADS := 100n,200n,300n,400n,500n,600n,700n,800n,900n,1u,1.1u,1.2u
+DRIFT_SAMPLES := 20
+ports_comma := ,
+
+# The record's first lines: the commit, and the extracted core that the runs used.
+define PORTS_SOURCE
+commit=$$(git rev-parse --short HEAD); \
+[ -z "$$(git status --porcelain -- bench spice xschem layout rtl)" ] || commit="$$commit with uncommitted changes"; \
+netlist=$$(find $$runs -path '*/netlists/quell_core.spice' | head -n 1); \
+digest=$$([ -n "$$netlist" ] && sha256sum "$$netlist" | cut -c1-10 || echo missing); \
+echo "The runs were made at commit $$commit on the extracted quell_core of that commit (capacitance only, netlist digest $$digest), with the other blocks from their schematics and the controller in d_cosim, without mismatch unless a sample is named."
+endef
+
+.PHONY: ports-records powerup-order input-setup drift
+
+ports-records: powerup-order input-setup drift
+
+# POWER-UP ORDER
+# iref at 0.6 uA is switched on at 2 us and rst_n rises 80 us later. Each such
+# run is paired with one in which iref is present from the operating point.
+powerup-order: all
+	@status=0; runs=$(PORTS_RUNS)/powerup; rm -rf $$runs; mkdir -p $$runs; \
+	cp $(BUILD)/layout/quell_core.gds $$runs/quell_core.gds || status=1; \
+	signoff sim $(PORTS_CONFIG) powerup --corner $(POWERUP_CORNERS) --samples 0 \
+	  -j $(PORTS_JOBS) -D core_layout=$$runs/quell_core.gds --at iref=0.6u --at fstart=400k,1meg \
+	  --at irefon=0,2u --at release=82u --out $$runs/sim > $$runs/sim.log 2>&1 || status=1; \
+	python3 scripts/port_records.py powerup $$runs/sim $$runs/table.md $(subst $(ports_comma), ,$(POWERUP_CORNERS)) || status=1; \
+	{ \
+	echo "# Power-up order at iref 0.6 uA"; \
+	echo; \
+	echo "Written by \`make powerup-order\` (mk/ports.mk) from bench/powerup.sp in bench/ports.toml. $$($(PORTS_SOURCE))"; \
+	echo; \
+	echo "iref (0.6 uA) is switched on at 2 us and rst_n rises at 82 us, so rst_n stays low for 80 us after iref arrives. Each run is paired with one in which iref is present from the operating point and rst_n rises at the same time. sf_low_hot and sf_high_hot are the crossings at which the gate line of Md settled last in doc/results/crossings.md. After done the input is set to iref - 8 nA and iref + 8 nA in turn, one period each, twice."; \
+	echo; \
+	cat $$runs/table.md 2>/dev/null || echo "No table: see $$runs/sim.log."; \
+	} > doc/results/powerup.md; \
+	cat doc/results/powerup.md; exit $$status
+
+# INPUT SETUP TIME
+# Steps from 0, 0.3 and 2 uA to iref plus or minus 8 nA, after a calibration at
+# iref 1 uA and 400 kHz, with the step made a swept lead before start rises.
+input-setup: all
+	@status=0; runs=$(PORTS_RUNS)/setup; rm -rf $$runs; mkdir -p $$runs; \
+	cp $(BUILD)/layout/quell_core.gds $$runs/quell_core.gds || status=1; \
+	signoff sim $(PORTS_CONFIG) setup --corner $(SETUP_CORNERS) --samples 0 \
+	  -j $(PORTS_JOBS) -D core_layout=$$runs/quell_core.gds --at lead=$(SETUP_LEADS) \
+	  --out $$runs/sim > $$runs/sim.log 2>&1 || status=1; \
+	python3 scripts/port_records.py setup $$runs/sim $$runs/table.md $(subst $(ports_comma), ,$(SETUP_CORNERS)) || status=1; \
+	{ \
+	echo "# Input setup time against step size"; \
+	echo; \
+	echo "Written by \`make input-setup\` (mk/ports.mk) from bench/setup.sp in bench/ports.toml, at iref 1 uA and 400 kHz. $$($(PORTS_SOURCE))"; \
+	echo; \
+	echo "After done the detector current is held at each starting level for seven periods and then stepped to its target, with a 2 ns edge, the lead before start rises. Its decision is read 0.1 period before the next start rise. Starting at 0 uA the pin still delivers about 8 nA, because the Norton resistor follows the pin voltage. The setup time of a step is the shortest lead from which it was decided right at every longer lead that was run."; \
+	echo; \
+	cat $$runs/table.md 2>/dev/null || echo "No table: see $$runs/sim.log."; \
+	} > doc/results/input_setup.md; \
+	cat doc/results/input_setup.md; exit $$status
+
+# DRIFT AFTER CALIBRATION
+# Each sample is calibrated at tt, 1.8 V and 27 C. Its run deck is then run
+# again with the controller replaced by sources that hold the code, at each
+# temperature and supply, which keeps the sample's mismatch draw.
+drift: all
+	@status=0; runs=$(PORTS_RUNS)/drift; rm -rf $$runs; mkdir -p $$runs; \
+	cp $(BUILD)/layout/quell_core.gds $$runs/quell_core.gds || status=1; \
+	signoff sim $(PORTS_CONFIG) drift_calib --corner tt --samples $(DRIFT_SAMPLES) -j $(PORTS_JOBS) \
+	  -D core_layout=$$runs/quell_core.gds --out $$runs/calib > $$runs/calib.log 2>&1 || status=1; \
+	python3 scripts/drift.py decks $$runs/calib/spec/drift_calib $$runs/calib/spice/.spiceinit $$runs/held \
+	  > $$runs/decks || status=1; \
+	xargs -P $(PORTS_JOBS) -I FOLDER sh -c 'cd FOLDER && ngspice -b run.sp > run.log 2>&1' < $$runs/decks || status=1; \
+	python3 scripts/drift.py table $$runs/calib/spec/drift_calib $$runs/held $$runs/table.md || status=1; \
+	{ \
+	echo "# Drift of the threshold after calibration"; \
+	echo; \
+	echo "Written by \`make drift\` (mk/ports.mk) from bench/calib.sp in bench/ports.toml and scripts/drift.py. $$($(PORTS_SOURCE))"; \
+	echo; \
+	echo "Each of $(DRIFT_SAMPLES) mismatch samples at tt (the default seed, as offset_trim) is calibrated at 1.8 V and 27 C. Its run deck is then run again by ngspice with signoff's start-up file, with the controller replaced by sources that hold the code, the half-LSB cell on and cal low, once at 27 C and 1.8 V and once at each other temperature or supply. The bench's trimmed bisection gives the threshold less iref in each run. The code is signed as the threshold moves (sign 0 is positive) and includes the half-LSB cell. The changes are against the held run at 27 C and 1.8 V, and the lines are least-squares fits of the change against the code."; \
+	echo; \
+	cat $$runs/table.md 2>/dev/null || echo "No table: see $$runs/calib.log and the run logs under $$runs/held."; \
+	} > doc/results/drift.md; \
+	cat doc/results/drift.md; exit $$status
