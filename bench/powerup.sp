@@ -28,12 +28,14 @@ vrst rst_n_source 0 pwl(0 0 {release} 0 '{release}+2n' {vdd})
 rrst rst_n_source rst_n 1k
 
 * STEP CLOCK
-* Rises 0.05 period after each falling edge of start, as the steps of decide.
+* Rises 0.05 period after each falling edge of start.
 vstep step_clock 0 pulse(0 {vdd} '0.8/fstart' 2n 2n '0.5/fstart-2n' '1/fstart')
 
 * SEQUENCER
-* From the first step clock after done the input alternates between iref minus
-* and plus the margin, one period each, twice.
+* From the first step clock after done the input is set to iref minus the
+* margin for two periods, then to iref plus the margin for two. Only the second
+* period of each level is judged, because at 1 MHz and 0.6 uA the first
+* comparison after a 16 nA step still sees part of the previous level.
 aseqin [%vd(step_clock vss) %vd(done vss)] [dstep ddone] seq_in
 aseq [dstep ddone] [dactive dtarget dtrial2 dtrial1 dtrial0 dfinished] seq_core
 aseqout [dactive dtarget dtrial2 dtrial1 dtrial0 dfinished]
@@ -43,7 +45,7 @@ aseqout [dactive dtarget dtrial2 dtrial1 dtrial0 dfinished]
 .model seq_out dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 
 * DETECTOR STEPS
-bstep iin_norton 0 i = v(active)/{vdd} * {margin} * (2*v(at_target)/{vdd} - 1)
+bstep iin_norton 0 i = v(active)/{vdd} * {margin} * (2*v(trial0)/{vdd} - 1)
 
 .control
 set num_threads=1
@@ -81,9 +83,9 @@ set release_us = "$&value"
 
 * The run ends once the sequencer has finished. tstop only bounds a run whose
 * controller never raises done, and leaves room for seven votes a decision.
-save v(out) v(done) v(start) v(iref) v(active) v(finished) i(vin_meter) i(vref_meter)
+save v(out) v(done) v(start) v(iref) v(at_target) v(finished) i(vin_meter) i(vref_meter)
 + v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-stop when v(finished) > $half_vdd
+stop when v(finished) gt $half_vdd
 tran 2n $tstop 0 25n
 let fstart = $fstart
 let half_vdd = $half_vdd
@@ -124,17 +126,16 @@ echo "trim_magnitude = $&magnitude"
 
 * DECISIONS
 * Each decision is read 0.1 period before the next start rise.
-meas tran active_at when v(active)=$&half_vdd rise=1
 let wrong = 0
 let expected = 0
-foreach k 0 1 2 3
-  let from = active_at + $k / fstart
-  meas tran decide_at when v(start)=$&half_vdd rise=1 td=$&from
+foreach number 1 2
+  meas tran step_at when v(at_target)=$&half_vdd rise=$number
+  meas tran decide_at when v(start)=$&half_vdd rise=1 td=$&step_at
   let from = decide_at - 0.05 / fstart
-  meas tran iin_$k avg i(vin_meter) from=$&from to=$&decide_at
-  meas tran iref_$k avg i(vref_meter) from=$&from to=$&decide_at
-  let difference = (iin_$k - iref_$k) * 1e9
-  echo "delivered_difference_$k = $&difference"
+  meas tran iin_$number avg i(vin_meter) from=$&from to=$&decide_at
+  meas tran iref_$number avg i(vref_meter) from=$&from to=$&decide_at
+  let difference = (iin_$number - iref_$number) * 1e9
+  echo "delivered_difference_$number = $&difference"
   let at = decide_at + 0.9 / fstart
   meas tran level find v(out) at=$&at
   let decided = level gt half_vdd

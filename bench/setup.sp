@@ -63,7 +63,7 @@ set lead_set = "$&value"
 * The run ends once the sequencer has finished. tstop only bounds a run whose
 * controller never raises done, and leaves room for seven votes a decision.
 save v(out) v(done) v(start) v(active) v(at_target) v(finished) i(vin_meter) i(vref_meter)
-stop when v(finished) > $half_vdd
+stop when v(finished) gt $half_vdd
 tran 2n $tstop 0 25n
 let fstart = $fstart
 let half_vdd = $half_vdd

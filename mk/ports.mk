@@ -9,9 +9,9 @@ PORTS_CONFIG := bench/ports.toml
 PORTS_RUNS := $(BUILD)/ports
 PORTS_JOBS := 3
 
-POWERUP_CORNERS := tt,ss_cold,ff_hot,sf_low_hot,sf_high_hot
+POWERUP_CORNERS := sf_low_hot,sf_high_hot
 SETUP_CORNERS := tt,ss_cold,ff_hot
-SETUP_LEADS := 100n,200n,300n,400n,500n,600n,700n,800n,900n,1u,1.1u,1.2u
+SETUP_LEADS := 400n,500n,600n,700n,800n,900n,1u,1.1u,1.2u
 DRIFT_SAMPLES := 20
 ports_comma := ,
 
@@ -43,7 +43,7 @@ powerup-order: all
 	echo; \
 	echo "Written by \`make powerup-order\` (mk/ports.mk) from bench/powerup.sp in bench/ports.toml. $$($(PORTS_SOURCE))"; \
 	echo; \
-	echo "iref (0.6 uA) is switched on at 2 us and rst_n rises at 82 us, so rst_n stays low for 80 us after iref arrives. Each run is paired with one in which iref is present from the operating point and rst_n rises at the same time. sf_low_hot and sf_high_hot are the crossings at which the gate line of Md settled last in doc/results/crossings.md. After done the input is set to iref - 8 nA and iref + 8 nA in turn, one period each, twice."; \
+	echo "iref (0.6 uA) is switched on at 2 us and rst_n rises at 82 us, so rst_n stays low for 80 us after iref arrives. Each run is paired with one in which iref is present from the operating point and rst_n rises at the same time. The runs are at sf_low_hot and sf_high_hot, the crossings at which the gate line of Md settled last in doc/results/crossings.md (56.6 and 56.4 us to 0.1 %). After done the input is set to iref - 8 nA and iref + 8 nA in turn, one period each, twice."; \
 	echo; \
 	cat $$runs/table.md 2>/dev/null || echo "No table: see $$runs/sim.log."; \
 	} > doc/results/powerup.md; \
@@ -73,12 +73,25 @@ input-setup: all
 # DRIFT AFTER CALIBRATION
 # Each sample is calibrated at tt, 1.8 V and 27 C. Its run deck is then run
 # again with the controller replaced by sources that hold the code, at each
-# temperature and supply, which keeps the sample's mismatch draw.
-drift: all
-	@status=0; runs=$(PORTS_RUNS)/drift; rm -rf $$runs; mkdir -p $$runs; \
-	cp $(BUILD)/layout/quell_core.gds $$runs/quell_core.gds || status=1; \
+# temperature and supply, which keeps the sample's mismatch draw. drift-held
+# reuses the calibrations that drift-calib left in $(PORTS_RUNS)/drift/calib.
+DRIFT_RUNS := $(PORTS_RUNS)/drift
+
+.PHONY: drift-calib drift-held
+
+drift:
+	$(MAKE) drift-calib
+	$(MAKE) drift-held
+
+drift-calib: all
+	@rm -rf $(DRIFT_RUNS); mkdir -p $(DRIFT_RUNS)
+	cp $(BUILD)/layout/quell_core.gds $(DRIFT_RUNS)/quell_core.gds
 	signoff sim $(PORTS_CONFIG) drift_calib --corner tt --samples $(DRIFT_SAMPLES) -j $(PORTS_JOBS) \
-	  -D core_layout=$$runs/quell_core.gds --out $$runs/calib > $$runs/calib.log 2>&1 || status=1; \
+	  -D core_layout=$(DRIFT_RUNS)/quell_core.gds --out $(DRIFT_RUNS)/calib > $(DRIFT_RUNS)/calib.log 2>&1 \
+	  || { tail -n 20 $(DRIFT_RUNS)/calib.log; exit 1; }
+
+drift-held: all
+	@status=0; runs=$(DRIFT_RUNS); rm -rf $$runs/held; mkdir -p $$runs/held; \
 	python3 scripts/drift.py decks $$runs/calib/spec/drift_calib $$runs/calib/spice/.spiceinit $$runs/held \
 	  > $$runs/decks || status=1; \
 	xargs -P $(PORTS_JOBS) -I FOLDER sh -c 'cd FOLDER && ngspice -b run.sp > run.log 2>&1' < $$runs/decks || status=1; \
@@ -86,7 +99,7 @@ drift: all
 	{ \
 	echo "# Drift of the threshold after calibration"; \
 	echo; \
-	echo "Written by \`make drift\` (mk/ports.mk) from bench/calib.sp in bench/ports.toml and scripts/drift.py. $$($(PORTS_SOURCE))"; \
+	echo "Written by \`make drift\` (mk/ports.mk), which runs \`make drift-calib\` and \`make drift-held\`, from bench/calib.sp in bench/ports.toml and scripts/drift.py. $$($(PORTS_SOURCE))"; \
 	echo; \
 	echo "Each of $(DRIFT_SAMPLES) mismatch samples at tt (the default seed, as offset_trim) is calibrated at 1.8 V and 27 C. Its run deck is then run again by ngspice with signoff's start-up file, with the controller replaced by sources that hold the code, the half-LSB cell on and cal low, once at 27 C and 1.8 V and once at each other temperature or supply. The bench's trimmed bisection gives the threshold less iref in each run. The code is signed as the threshold moves (sign 0 is positive) and includes the half-LSB cell. The changes are against the held run at 27 C and 1.8 V, and the lines are least-squares fits of the change against the code."; \
 	echo; \

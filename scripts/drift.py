@@ -21,9 +21,9 @@ CHANGES = ["cold", "hot", "low_supply", "high_supply"]
 RAW_CHECK = "raw_check"
 RAW_TOLERANCE_NA = 0.5
 
-# A held run needs about 45 periods: the sequencer's raw search, then its
-# trimmed search as soon as it sees done.
-HELD_PERIODS = 60
+# The bench's sequencer ends on the 43rd falling edge of start when done is
+# high from the start: its raw search, then at once its trimmed search.
+HELD_PERIODS = 46
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+)$", re.M)
 SAMPLE = re.compile(r"_sample_(\d+)$")

@@ -93,7 +93,7 @@ def main():
         "vtrim2 trim2 0 1.98", "vtrim1 trim1 0 0.0", "vtrim0 trim0 0 1.98"] and "vhalf half 0 1.98" in lines)
     failures += report("temperature and supply", ".temp 70" in lines and lines.count(".param vdd=1.98") == 2
                        and ".param vdd=1.8" not in lines and lines[0].startswith("* held code sign 1 magnitude 37"))
-    failures += report("shorter run", "let value = 60 / v(probe_fstart)" in lines)
+    failures += report("shorter run", "let value = 46 / v(probe_fstart)" in lines)
     for label, broken in (("no controller", deck), ("two controllers", (CASES / "run.sp").read_text() + "xsar a b\n")):
         try:
             drift.held_deck(broken, 0, 1.8, 0, 1, 1)
