@@ -8,7 +8,6 @@ import sys
 # CONDITIONS
 # Temperature (C) and supply (V) at which each calibrated code is held.
 CONDITIONS = {
-    "base": (27, 1.8),
     "cold": (0, 1.8),
     "hot": (70, 1.8),
     "low_supply": (27, 1.62),
@@ -16,10 +15,14 @@ CONDITIONS = {
 }
 CHANGES = ["cold", "hot", "low_supply", "high_supply"]
 
-# The raw check holds code +0 with the half cell off, as while rst_n is low,
-# so its threshold must repeat the calibration run's raw offset.
+# The changes are taken against the calibration run's own trimmed threshold.
+# Two checks show that the held decks keep the sample's draw: the held code at
+# 27 C and 1.8 V must repeat that threshold, and code +0 with the half cell
+# off, as while rst_n is low, must repeat the raw offset.
+BASE = "base"
+BASE_SAMPLES = (1, 10, 20)
 RAW_CHECK = "raw_check"
-RAW_TOLERANCE_NA = 0.5
+TOLERANCE_NA = 0.5
 
 # The bench's sequencer ends on the 43rd falling edge of start when done is
 # high from the start: its raw search, then at once its trimmed search.
@@ -105,6 +108,8 @@ def write_decks(runs, spiceinit, out):
         text = (source / "run.sp").read_text()
         runs_of_sample = {name: (temp, vdd, calibration["sign"], calibration["magnitude"], 1)
                           for name, (temp, vdd) in CONDITIONS.items()}
+        if sample in BASE_SAMPLES:
+            runs_of_sample[BASE] = (27, 1.8, calibration["sign"], calibration["magnitude"], 1)
         if sample == 1:
             runs_of_sample[RAW_CHECK] = (27, 1.8, 0, 0, 0)
         for name, (temp, vdd, sign, magnitude, half) in runs_of_sample.items():
@@ -136,41 +141,51 @@ def number(value):
 
 def table(runs, held, output):
     held = pathlib.Path(held)
+    calibration_runs = calibrations(runs)
     rows = []
-    for sample, calibration in calibrations(runs).items():
-        thresholds = {}
+    for sample, calibration in calibration_runs.items():
+        thresholds = {BASE: calibration["offset"]}
         for name in CONDITIONS:
             log = held / f"sample_{sample}" / name / "run.log"
             thresholds[name] = read_figures(log, ["offset_na"])["offset_na"]
         rows.append((sample, calibration, thresholds))
 
-    raw_log = held / "sample_1" / RAW_CHECK / "run.log"
-    raw_held = read_figures(raw_log, ["offset_raw_na"])["offset_raw_na"]
-    raw_calibration = next(calibration for sample, calibration, _ in rows if sample == 1)["raw"]
+    checks = []
+    for sample in BASE_SAMPLES:
+        if sample not in calibration_runs:
+            raise ValueError(f"no calibration run of sample {sample} for the check at 27 C and 1.8 V")
+        log = held / f"sample_{sample}" / BASE / "run.log"
+        checks.append((f"sample {sample}, held code at 27 C and 1.8 V", read_figures(log, ["offset_na"])["offset_na"],
+                       calibration_runs[sample]["offset"], "trimmed threshold"))
+    log = held / "sample_1" / RAW_CHECK / "run.log"
+    checks.append(("sample 1, code +0 without the half cell", read_figures(log, ["offset_raw_na"])["offset_raw_na"],
+                   calibration_runs[1]["raw"], "raw offset"))
 
     codes = [signed_code(calibration["sign"], calibration["magnitude"]) for _, calibration, _ in rows]
     lines = [
-        "| Sample | Code (LSB) | After calibration (nA) | Held, 27 C, 1.8 V (nA) | 0 C | 70 C | 1.62 V | 1.98 V |",
-        "|---|---|---|---|---|---|---|---|",
+        "| Sample | Code (LSB) | 27 C, 1.8 V (nA) | 0 C | 70 C | 1.62 V | 1.98 V |",
+        "|---|---|---|---|---|---|---|",
     ]
     for (sample, calibration, thresholds), code in zip(rows, codes):
-        changes = [number(thresholds[name] - thresholds["base"]) for name in CHANGES]
-        lines.append(f"| {sample} | {code:+.1f} | {number(calibration['offset'])} | "
-                     f"{number(thresholds['base'])} | " + " | ".join(changes) + " |")
+        changes = [number(thresholds[name] - thresholds[BASE]) for name in CHANGES]
+        lines.append(f"| {sample} | {code:+.1f} | {number(thresholds[BASE])} | " + " | ".join(changes) + " |")
 
     lines += ["", "| Held at | Change at code 0 (nA) | Slope (nA/LSB) | Smallest change (nA) | Largest change (nA) |",
               "|---|---|---|---|---|"]
     for name, label in zip(CHANGES, ["0 C, 1.8 V", "70 C, 1.8 V", "27 C, 1.62 V", "27 C, 1.98 V"]):
-        changes = [thresholds[name] - thresholds["base"] for _, _, thresholds in rows]
+        changes = [thresholds[name] - thresholds[BASE] for _, _, thresholds in rows]
         intercept, slope = fit(codes, changes)
         lines.append(f"| {label} | {number(intercept)} | {slope:.3f} | {number(min(changes))} | {number(max(changes))} |")
 
-    raw_ok = abs(raw_held - raw_calibration) <= RAW_TOLERANCE_NA
-    lines += ["", f"Raw check, sample 1 at code +0 without the half cell: {number(raw_held)} nA held against "
-              f"{number(raw_calibration)} nA in its calibration run ({'repeats' if raw_ok else 'differs'}, "
-              f"tolerance {RAW_TOLERANCE_NA} nA)."]
+    lines += ["", "| Check | Held (nA) | Calibration run (nA) | Figure | Result |", "|---|---|---|---|---|"]
+    repeated = True
+    for label, value, reference, figure in checks:
+        ok = abs(value - reference) <= TOLERANCE_NA
+        repeated = repeated and ok
+        lines.append(f"| {label} | {number(value)} | {number(reference)} | {figure} | "
+                     f"{'repeats' if ok else 'differs'} (within {TOLERANCE_NA} nA) |")
     pathlib.Path(output).write_text("\n".join(lines) + "\n")
-    return raw_ok
+    return repeated
 
 
 def main():

@@ -13,14 +13,14 @@ spec = importlib.util.spec_from_file_location("drift", SCRIPT)
 drift = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(drift)
 
-# Three samples at signed codes +3.5, -4.5 and +0.5 LSB. Every change is a
-# line in the code, so the fit must give exactly these.
-CODES = {1: (0, 3), 2: (1, 4), 3: (0, 0)}
+# Samples at signed codes +3.5, -4.5, +0.5, -0.5 and +1.5 LSB. Every change
+# is a line in the code, so the fit must give exactly these.
+CODES = {1: (0, 3), 2: (1, 4), 3: (0, 0), 10: (1, 0), 20: (0, 1)}
 LINES = {"cold": (0.2, 0.1), "hot": (-0.3, -0.2), "low_supply": (1.0, 0.0), "high_supply": (-1.0, 0.05)}
-BASE = {1: 0.4, 2: -0.6, 3: 1.1}
+BASE = {1: 0.4, 2: -0.6, 3: 1.1, 10: -0.2, 20: 0.3}
 
 
-def write_runs(work, raw_held=-13.31, hot_override=None):
+def write_runs(work, raw_held=-13.31, hot_override=None, base_shift=0.05):
     calibration = work / "calib"
     held = work / "held"
     for sample, (sign, magnitude) in CODES.items():
@@ -30,15 +30,17 @@ def write_runs(work, raw_held=-13.31, hot_override=None):
         (folder / "cells.spice").write_text("* cells\n")
         raw = -13.31 if sample == 1 else 20.0
         (folder / "run.log").write_text(
-            f"trim_from           =  2.1e-04\noffset_raw_na = {raw}\noffset_na = {BASE[sample] + 0.05}\n"
+            f"trim_from           =  2.1e-04\noffset_raw_na = {raw}\noffset_na = {BASE[sample]}\n"
             f"trim_sign = {sign}\ntrim_magnitude = {magnitude}\ncal_periods = 44\n")
         code = drift.signed_code(sign, magnitude)
-        values = {"base": BASE[sample]}
+        values = {"base": BASE[sample] + base_shift}
         for name, (intercept, slope) in LINES.items():
             values[name] = BASE[sample] + intercept + slope * code
         if hot_override:
             values["hot"] = BASE[sample] + hot_override[sample]
         for name, value in values.items():
+            if name == "base" and sample not in drift.BASE_SAMPLES:
+                continue
             log = held / f"sample_{sample}" / name / "run.log"
             log.parent.mkdir(parents=True)
             log.write_text(f"offset_raw_na = 5\noffset_na = {value}\n")
@@ -68,15 +70,17 @@ def main():
     calibration, held = write_runs(work / "good")
     status, text = run_table(calibration, held, work / "good")
     failures += report("known table runs", status == 0)
-    failures += report("sample rows", "| 1 | +3.5 | 0.45 | 0.40 | 0.55 | -1.00 | 1.00 | -0.82 |" in text
-                       and "| 2 | -4.5 | -0.55 | -0.60 | -0.25 | 0.60 | 1.00 | -1.23 |" in text)
+    failures += report("sample rows", "| 1 | +3.5 | 0.40 | 0.55 | -1.00 | 1.00 | -0.82 |" in text
+                       and "| 2 | -4.5 | -0.60 | -0.25 | 0.60 | 1.00 | -1.23 |" in text)
     failures += report("fitted lines", "| 0 C, 1.8 V | 0.20 | 0.100 | -0.25 | 0.55 |" in text
                        and "| 70 C, 1.8 V | -0.30 | -0.200 | -1.00 | 0.60 |" in text
                        and "| 27 C, 1.98 V | -1.00 | 0.050 | -1.23 | -0.82 |" in text)
-    failures += report("raw check repeats", "-13.31 nA held against -13.31 nA" in text and "(repeats" in text)
+    failures += report("checks repeat", "| sample 1, code +0 without the half cell | -13.31 | -13.31 | raw offset | repeats" in text
+                       and "| sample 20, held code at 27 C and 1.8 V | 0.35 | 0.30 | trimmed threshold | repeats" in text)
 
     # WORST IN BOTH ORDERS
-    for label, changes in (("first", {1: -3.0, 2: 2.0, 3: 0.5}), ("last", {1: 2.0, 2: 0.5, 3: -3.0})):
+    for label, changes in (("first", {1: -3.0, 2: 2.0, 3: 0.5, 10: 0.1, 20: 0.2}),
+                           ("last", {1: 2.0, 2: 0.5, 3: 0.1, 10: 0.2, 20: -3.0})):
         calibration, held = write_runs(work / label, hot_override=changes)
         status, text = run_table(calibration, held, work / label)
         failures += report(f"extremes with the smallest {label}", status == 0 and " | -3.00 | 2.00 |" in text)
@@ -124,7 +128,15 @@ def main():
 
     calibration, held = write_runs(work / "draw", raw_held=-10.0)
     status, text = run_table(calibration, held, work / "draw")
-    failures += report("another draw fails", status != 0 and "(differs" in text)
+    failures += report("another raw draw fails", status != 0 and "raw offset | differs" in text)
+
+    calibration, held = write_runs(work / "base", base_shift=0.8)
+    status, text = run_table(calibration, held, work / "base")
+    failures += report("held threshold off fails", status != 0 and "trimmed threshold | differs" in text)
+
+    calibration, held = write_runs(work / "no_base")
+    (held / "sample_10" / "base" / "run.log").unlink()
+    failures += report("missing check fails", run_table(calibration, held, work / "no_base")[0] != 0)
 
     return 1 if failures else 0
 
