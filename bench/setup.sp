@@ -24,7 +24,7 @@ vstep step_clock 0 pulse(0 {vdd} '1.25/fstart-lead' 2n 2n '0.5/fstart-2n' '1/fst
 
 * SEQUENCER
 * From the first step clock after done, each of six trials holds its starting
-* level for seven periods and its target for one.
+* level for four periods and its target for one.
 aseqin [%vd(step_clock vss) %vd(done vss)] [dstep ddone] seq_in
 aseq [dstep ddone] [dactive dtarget dtrial2 dtrial1 dtrial0 dfinished] seq_core
 aseqout [dactive dtarget dtrial2 dtrial1 dtrial0 dfinished]

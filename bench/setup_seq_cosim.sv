@@ -3,7 +3,7 @@ module setup_seq_cosim (
   output logic [5:0] out   // {active, at_target, trial[2:0], finished}
 );
 
-  step_seq #(.HOLD(7), .TRIALS(6)) sequencer (
+  step_seq #(.HOLD(4), .TRIALS(6)) sequencer (
     .clk       (in[1]),
     .done      (in[0]),
     .active    (out[5]),

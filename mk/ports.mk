@@ -11,7 +11,7 @@ PORTS_JOBS := 3
 
 POWERUP_CORNERS := sf_low_hot,sf_high_hot
 SETUP_CORNERS := tt,ss_cold,ff_hot
-SETUP_LEADS := 400n,500n,600n,700n,800n,900n,1u,1.1u,1.2u
+SETUP_LEADS := 600n,700n,800n,1u,1.2u
 DRIFT_SAMPLES := 20
 ports_comma := ,
 
@@ -64,7 +64,7 @@ input-setup: all
 	echo; \
 	echo "Written by \`make input-setup\` (mk/ports.mk) from bench/setup.sp in bench/ports.toml, at iref 1 uA and 400 kHz. $$($(PORTS_SOURCE))"; \
 	echo; \
-	echo "After done the detector current is held at each starting level for seven periods and then stepped to its target, with a 2 ns edge, the lead before start rises. Its decision is read 0.1 period before the next start rise. Starting at 0 uA the pin still delivers about 8 nA, because the Norton resistor follows the pin voltage. The setup time of a step is the shortest lead from which it was decided right at every longer lead that was run."; \
+	echo "After done the detector current is held at each starting level for four periods (10 us) and then stepped to its target, with a 2 ns edge, the lead before start rises. Its decision is read 0.1 period before the next start rise. Starting at 0 uA the pin still delivers about 8 nA, because the Norton resistor follows the pin voltage. The setup time of a step is the shortest lead from which it was decided right at every longer lead that was run."; \
 	echo; \
 	cat $$runs/table.md 2>/dev/null || echo "No table: see $$runs/sim.log."; \
 	} > doc/results/input_setup.md; \
