@@ -43,7 +43,7 @@ powerup-order: all
 	echo; \
 	echo "Written by \`make powerup-order\` (mk/ports.mk) from bench/powerup.sp in bench/ports.toml. $$($(PORTS_SOURCE))"; \
 	echo; \
-	echo "iref (0.6 uA) is switched on at 2 us and rst_n rises at 82 us, so rst_n stays low for 80 us after iref arrives. Each run is paired with one in which iref is present from the operating point and rst_n rises at the same time. The runs are at sf_low_hot and sf_high_hot, the crossings at which the gate line of Md settled last in doc/results/crossings.md (56.6 and 56.4 us to 0.1 %). After done the input is set to iref - 8 nA and iref + 8 nA in turn, one period each, twice."; \
+	echo "iref (0.6 uA) is switched on at 2 us and rst_n rises at 82 us, so rst_n stays low for 80 us after iref arrives. Each run is paired with one in which iref is present from the operating point and rst_n rises at the same time. The runs are at sf_low_hot and sf_high_hot, the crossings at which the gate line of Md settled last in doc/results/crossings.md (56.6 and 56.4 us to 0.1 %). After done the input is set to iref - 8 nA for two periods and then to iref + 8 nA for two, with each level judged on its second period."; \
 	echo; \
 	cat $$runs/table.md 2>/dev/null || echo "No table: see $$runs/sim.log."; \
 	} > doc/results/powerup.md; \
