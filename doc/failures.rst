@@ -314,3 +314,38 @@ Fix: the model bench measures the delay in a short run of its own
 (bench/model_delay.sp, 1 ns steps) at the threshold that its block run found.
 The whole-circuit benches keep 25 ns, because they judge decisions and
 thresholds, not times.
+
+Power-up wait against the slowest crossing
+------------------------------------------
+
+The port rule asked for rst_n to stay low until iref had been present for
+50 us, and counted on the two synchronising and four settling periods before
+the first comparison. At the crossings (``make crossings``) the gate line of
+Md reached 0.1 % at 0.6 uA only 56.6 us after iref started (sf_low_hot). At
+the 1 MHz stretch rate those six periods last 6 us, so the first sign vote
+could come before the line had settled.
+
+Fix: the rule asks for 80 us, which covers the slowest crossing by 23 us
+without the controller's periods. ``make powerup-order`` switches iref on
+80 us before rst_n rises at sf_low_hot and sf_high_hot, at 400 kHz and 1 MHz,
+and every run ends with the same code as its twin in which iref is present
+from the operating point (doc/results/powerup.md, extracted core). We kept
+the controller and the bias as they are.
+
+Decisions held over 16 nA at 1 MHz and 0.6 uA
+---------------------------------------------
+
+In the power-up record at sf_low_hot, 1 MHz and iref 0.6 uA, iref + 8 nA after
+two periods at iref - 8 nA was decided 0, in the run with iref switched on and
+in its twin with iref present from the operating point alike. We reran that
+run deck by hand with the input held at iref + 8 nA for 14 periods after the
+two at iref - 8 nA, and every one of those decisions was 0. With iref + 8 nA
+applied straight after done, from the input at iref, the decision at iref
+before the step and the 24 after it were all 1. calib at the same point put the trimmed threshold at +1.14 nA. The
+comparator therefore kept its last decision across a 16 nA step at this
+point, and the cause is not yet known. The short reset phase at 1 MHz is the
+first suspect, because it leaves less time to restore vin and vref after a
+decision.
+
+Fix: none yet. The same runs at 400 kHz and the runs at sf_high_hot decided
+right. The 1 MHz rate is a stretch aim, and no row judges decisions there.

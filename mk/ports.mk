@@ -74,10 +74,11 @@ input-setup: all
 # Each sample is calibrated at tt, 1.8 V and 27 C. Its run deck is then run
 # again with the controller replaced by sources that hold the code, at each
 # temperature and supply, which keeps the sample's mismatch draw. drift-held
-# reuses the calibrations that drift-calib left in $(PORTS_RUNS)/drift/calib.
+# reuses the calibrations that drift-calib left in $(PORTS_RUNS)/drift/calib,
+# and drift-table writes the record from the runs that are there.
 DRIFT_RUNS := $(PORTS_RUNS)/drift
 
-.PHONY: drift-calib drift-held
+.PHONY: drift-calib drift-held drift-table
 
 drift:
 	$(MAKE) drift-calib
@@ -90,16 +91,22 @@ drift-calib: all
 	  -D core_layout=$(DRIFT_RUNS)/quell_core.gds --out $(DRIFT_RUNS)/calib > $(DRIFT_RUNS)/calib.log 2>&1 \
 	  || { tail -n 20 $(DRIFT_RUNS)/calib.log; exit 1; }
 
+# done is held high from the start, so the measures of done_at and cal_periods
+# fail in every held run; the thresholds do not use them.
 drift-held: all
-	@status=0; runs=$(DRIFT_RUNS); rm -rf $$runs/held; mkdir -p $$runs/held; \
-	python3 scripts/drift.py decks $$runs/calib/spec/drift_calib $$runs/calib/spice/.spiceinit $$runs/held \
-	  > $$runs/decks || status=1; \
-	xargs -P $(PORTS_JOBS) -I FOLDER sh -c 'cd FOLDER && ngspice -b run.sp > run.log 2>&1' < $$runs/decks || status=1; \
+	@rm -rf $(DRIFT_RUNS)/held; mkdir -p $(DRIFT_RUNS)/held
+	python3 scripts/drift.py decks $(DRIFT_RUNS)/calib/spec/drift_calib $(DRIFT_RUNS)/calib/spice/.spiceinit \
+	  $(DRIFT_RUNS)/held > $(DRIFT_RUNS)/decks
+	status=0; xargs -P $(PORTS_JOBS) -I FOLDER sh -c 'cd FOLDER && ngspice -b run.sp > run.log 2>&1' \
+	  < $(DRIFT_RUNS)/decks || status=1; $(MAKE) drift-table || status=1; exit $$status
+
+drift-table:
+	@status=0; runs=$(DRIFT_RUNS); \
 	python3 scripts/drift.py table $$runs/calib/spec/drift_calib $$runs/held $$runs/table.md || status=1; \
 	{ \
 	echo "# Drift of the threshold after calibration"; \
 	echo; \
-	echo "Written by \`make drift\` (mk/ports.mk), which runs \`make drift-calib\` and \`make drift-held\`, from bench/calib.sp in bench/ports.toml and scripts/drift.py. $$($(PORTS_SOURCE))"; \
+	echo "Written by \`make drift\` (mk/ports.mk), which runs \`make drift-calib\`, \`make drift-held\` and \`make drift-table\`, from bench/calib.sp in bench/ports.toml and scripts/drift.py. $$($(PORTS_SOURCE))"; \
 	echo; \
 	echo "Each of $(DRIFT_SAMPLES) mismatch samples at tt (the default seed, as offset_trim) is calibrated at 1.8 V and 27 C. Its run deck is then run again by ngspice with signoff's start-up file, with the controller replaced by sources that hold the code, the half-LSB cell on and cal low, once at each other temperature or supply. The bench's trimmed bisection gives the threshold less iref in each run. The changes are taken against the calibration run's own trimmed threshold, and the lines are least-squares fits of the change against the code. The code is signed as it moves the threshold (sign 0 is positive) and includes the half-LSB cell. The checks at the end hold the code at 27 C and 1.8 V at three samples, and code +0 without the half cell at one, to show that the held decks keep the sample's mismatch draw."; \
 	echo; \
