@@ -15,13 +15,13 @@ SETUP_LEADS := 600n,700n,800n,1u,1.2u
 DRIFT_SAMPLES := 20
 ports_comma := ,
 
-# The record's first lines: the commit, and the extracted core that the runs used.
+# The commit at which a record is written, and the extracted core that its runs used
 define PORTS_SOURCE
 commit=$$(git rev-parse --short HEAD); \
 [ -z "$$(git status --porcelain -- bench spice xschem layout rtl)" ] || commit="$$commit with uncommitted changes"; \
 netlist=$$(find $$runs -path '*/netlists/quell_core.spice' | head -n 1); \
 digest=$$([ -n "$$netlist" ] && sha256sum "$$netlist" | cut -c1-10 || echo missing); \
-echo "The runs were made at commit $$commit on the extracted quell_core of that commit (capacitance only, netlist digest $$digest), with the other blocks from their schematics and the controller in d_cosim, without mismatch unless a sample is named."
+echo "The record was written at commit $$commit. Its runs used the extracted quell_core (capacitance only, netlist digest $$digest), with the other blocks from their schematics and the controller in d_cosim, without mismatch unless samples are named."
 endef
 
 .PHONY: ports-records powerup-order input-setup drift

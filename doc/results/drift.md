@@ -1,6 +1,6 @@
 # Drift of the threshold after calibration
 
-Written by `make drift` (mk/ports.mk), which runs `make drift-calib`, `make drift-held` and `make drift-table`, from bench/calib.sp in bench/ports.toml and scripts/drift.py. The runs were made at commit 4d6a1d4 on the extracted quell_core of that commit (capacitance only, netlist digest 204eab59ae), with the other blocks from their schematics and the controller in d_cosim, without mismatch unless a sample is named.
+Written by `make drift` (mk/ports.mk), which runs `make drift-calib`, `make drift-held` and `make drift-table`, from bench/calib.sp in bench/ports.toml and scripts/drift.py. The record was written at commit 2d83592. Its runs used the extracted quell_core (capacitance only, netlist digest 204eab59ae), with the other blocks from their schematics and the controller in d_cosim, without mismatch unless samples are named.
 
 Each of 20 mismatch samples at tt (the default seed, as offset_trim) is calibrated at 1.8 V and 27 C. Its run deck is then run again by ngspice with signoff's start-up file, with the controller replaced by sources that hold the code, the half-LSB cell on and cal low, once at each other temperature or supply. The bench's trimmed bisection gives the threshold less iref in each run. The changes are taken against the calibration run's own trimmed threshold, and the lines are least-squares fits of the change against the code. The code is signed as it moves the threshold (sign 0 is positive) and includes the half-LSB cell. The checks at the end hold the code at 27 C and 1.8 V at three samples, and code +0 without the half cell at one, to show that the held decks keep the sample's mismatch draw.
 

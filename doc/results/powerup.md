@@ -1,6 +1,6 @@
 # Power-up order at iref 0.6 uA
 
-Written by `make powerup-order` (mk/ports.mk) from bench/powerup.sp in bench/ports.toml. The runs were made at commit bde2cc8 on the extracted quell_core of that commit (capacitance only, netlist digest 204eab59ae), with the other blocks from their schematics and the controller in d_cosim, without mismatch unless a sample is named.
+Written by `make powerup-order` (mk/ports.mk) from bench/powerup.sp in bench/ports.toml. The record was written at commit bde2cc8. Its runs used the extracted quell_core (capacitance only, netlist digest 204eab59ae), with the other blocks from their schematics and the controller in d_cosim, without mismatch unless samples are named.
 
 iref (0.6 uA) is switched on at 2 us and rst_n rises at 82 us, so rst_n stays low for 80 us after iref arrives. Each run is paired with one in which iref is present from the operating point and rst_n rises at the same time. The runs are at sf_low_hot and sf_high_hot, the crossings at which the gate line of Md settled last in doc/results/crossings.md (56.6 and 56.4 us to 0.1 %). After done the input is set to iref - 8 nA for two periods and then to iref + 8 nA for two, with each level judged on its second period.
 
