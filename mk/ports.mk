@@ -11,7 +11,7 @@ PORTS_JOBS := 3
 
 POWERUP_CORNERS := sf_low_hot,sf_high_hot
 SETUP_CORNERS := tt,ss_cold,ff_hot
-SETUP_LEADS := 600n,700n,800n,1u,1.2u
+SETUP_LEADS := 600n,700n,800n,900n,1u,1.1u,1.2u
 DRIFT_SAMPLES := 20
 ports_comma := ,
 
@@ -52,12 +52,20 @@ powerup-order: all
 # INPUT SETUP TIME
 # Steps from 0, 0.3 and 2 uA to iref plus or minus 8 nA, after a calibration at
 # iref 1 uA and 400 kHz, with the step made a swept lead before start rises.
+# input-setup-table writes the record from the runs that are there.
+SETUP_RUNS := $(PORTS_RUNS)/setup
+
+.PHONY: input-setup-table
+
 input-setup: all
-	@status=0; runs=$(PORTS_RUNS)/setup; rm -rf $$runs; mkdir -p $$runs; \
-	cp $(BUILD)/layout/quell_core.gds $$runs/quell_core.gds || status=1; \
-	signoff sim $(PORTS_CONFIG) setup --corner $(SETUP_CORNERS) --samples 0 \
-	  -j $(PORTS_JOBS) -D core_layout=$$runs/quell_core.gds --at lead=$(SETUP_LEADS) \
-	  --out $$runs/sim > $$runs/sim.log 2>&1 || status=1; \
+	@rm -rf $(SETUP_RUNS); mkdir -p $(SETUP_RUNS)
+	cp $(BUILD)/layout/quell_core.gds $(SETUP_RUNS)/quell_core.gds
+	status=0; signoff sim $(PORTS_CONFIG) setup --corner $(SETUP_CORNERS) --samples 0 -j $(PORTS_JOBS) \
+	  -D core_layout=$(SETUP_RUNS)/quell_core.gds --at lead=$(SETUP_LEADS) \
+	  --out $(SETUP_RUNS)/sim > $(SETUP_RUNS)/sim.log 2>&1 || status=1; $(MAKE) input-setup-table || status=1; exit $$status
+
+input-setup-table:
+	@status=0; runs=$(SETUP_RUNS); \
 	python3 scripts/port_records.py setup $$runs/sim $$runs/table.md $(subst $(ports_comma), ,$(SETUP_CORNERS)) || status=1; \
 	{ \
 	echo "# Input setup time against step size"; \

@@ -60,13 +60,24 @@ def setup_table(out, corners, output):
             lines.append(f"| {corner} | {found['lead_set_ns']:.0f} | " + " | ".join(cells) + " |")
 
     lines += ["", "| Step | " + " | ".join(corners) + " | Setup time (ns) |", "|---|" + "---|" * (len(corners) + 1)]
+    # A step decided right at the shortest lead that was run has no lower bound.
+    def lead_text(lead, shortest):
+        if lead is None:
+            return "not met"
+        return f"at most {lead:.0f}" if lead == shortest else f"{lead:.0f}"
+
     for step, label in STEPS:
         leads = []
+        shortest = []
         for corner in corners:
             results = [(found["lead_set_ns"], found[f"wrong_{step}"]) for name, found in runs if name == corner]
             leads.append(least_lead(results))
-        cells = [f"{lead:.0f}" if lead is not None else "not met" for lead in leads]
-        worst = "not met" if None in leads else f"{max(leads):.0f}"
+            shortest.append(min(lead for lead, _ in results))
+        cells = [lead_text(lead, low) for lead, low in zip(leads, shortest)]
+        if None in leads:
+            worst = "not met"
+        else:
+            worst = lead_text(max(leads), max(shortest) if all(lead == low for lead, low in zip(leads, shortest)) else None)
         lines.append(f"| {label} | " + " | ".join(cells) + f" | {worst} |")
     pathlib.Path(output).write_text("\n".join(lines) + "\n")
 

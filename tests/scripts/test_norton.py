@@ -6,7 +6,7 @@ import sys
 import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-DECKS = ["calib", "decide", "slice", "power"]
+DECKS = ["calib", "decide", "slice", "power", "powerup", "setup"]
 TOLERANCE = 0.01e-9
 
 # The pins are held by voltage sources at typical pin voltages, so the

@@ -58,7 +58,7 @@ def main():
     failures += report("setup runs", status == 0)
     failures += report("least lead", "| 0 uA to iref + 8 nA | 700 | 500 | 700 |" in text)
     failures += report("late miss counts", "| 2 uA to iref - 8 nA | 500 | 600 | 600 |" in text)
-    failures += report("never missed", "| 0.3 uA to iref + 8 nA | 300 | 300 | 300 |" in text)
+    failures += report("never missed", "| 0.3 uA to iref + 8 nA | at most 300 | at most 300 | at most 300 |" in text)
     failures += report("leads in order", "| one | 300 | wrong | right | right | right | right | right |" in text
                        and text.index("| one | 300 |") < text.index("| one | 700 |"))
     rows = text.splitlines()
@@ -70,7 +70,7 @@ def main():
         log = folder / "run.log"
         log.write_text(log.read_text().replace("wrong_below_from_0 = 0", "wrong_below_from_0 = 1"))
     status, text = run("setup", corners, work / "never")
-    failures += report("step never met", status == 0 and "| 0 uA to iref - 8 nA | not met | 300 | not met |" in text)
+    failures += report("step never met", status == 0 and "| 0 uA to iref - 8 nA | not met | at most 300 | not met |" in text)
 
     # SETUP, MISSING AND GARBLED
     corners = setup_records(work / "missing")
