@@ -332,6 +332,21 @@ and every run ends with the same code as its twin in which iref is present
 from the operating point (doc/results/powerup.md, extracted core). We kept
 the controller and the bias as they are.
 
+Input setup time stated without a run
+-------------------------------------
+
+The port table asked for iin to be stable 0.5 us before start rises. Steps
+to 8 nA beyond the reference from the other side of it, made 0.6 us before
+start rises at 400 kHz and iref 1 uA, were decided wrong at tt, ss_cold and
+ff_hot. From 0 uA the diode node of the input mirror sits near its cut-off
+level, and the new current must first slew it down by several hundred
+millivolts before the mirrors compare.
+
+Fix: the port table gives the setup time against the starting level from
+``make input-setup`` (doc/results/input_setup.md, extracted core): 1.1 us
+from 0 uA, 0.9 us from 0.3 uA and 0.8 us from 2 uA, the worst of the three
+corners. No circuit change was tried.
+
 Decisions held over 16 nA at 1 MHz and 0.6 uA
 ---------------------------------------------
 
