@@ -338,9 +338,9 @@ Input setup time stated without a run
 The port table asked for iin to be stable 0.5 us before start rises. Steps
 to 8 nA beyond the reference from the other side of it, made 0.6 us before
 start rises at 400 kHz and iref 1 uA, were decided wrong at tt, ss_cold and
-ff_hot. From 0 uA the diode node of the input mirror sits near its cut-off
-level, and the new current must first slew it down by several hundred
-millivolts before the mirrors compare.
+ff_hot. Only steps that cross the threshold failed, and the further their
+starting level lay from iref, the longer they needed. Steps that stayed on
+one side were decided right at every lead that was run.
 
 Fix: the port table gives the setup time against the starting level from
 ``make input-setup`` (doc/results/input_setup.md, extracted core): 1.1 us
