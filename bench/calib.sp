@@ -28,12 +28,16 @@ gcode1 iin_norton 0 c1 0 '2*ilsb/vdd'
 gcode0 iin_norton 0 c0 0 '1*ilsb/vdd'
 
 * SEQUENCER
-xseq vdd vss start out done rst_n_source raw_ok trim_ok raw_park trim_park finished
+* hold_two makes the sequencer hold each trimmed level for two periods.
+.param hold_two={fstart > 500k ? 1 : 0}
+vfast fast 0 {hold_two * vdd}
+xseq vdd vss start out done fast rst_n_source raw_ok trim_ok raw_park trim_park finished
 + c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 calib_seq
 rrst rst_n_source rst_n 1k
 
 .control
 set num_threads=1
+option klu
 
 * NORTON CORRECTION
 op
@@ -47,7 +51,15 @@ let value = v(probe_fstart)
 set fstart = "$&value"
 let value = v(vdd) / 2
 set half_vdd = "$&value"
-let value = 90 / v(probe_fstart)
+* At 400 kHz the sequencer searches the untrimmed threshold, holds each
+* trimmed level one period and finishes 76.75 periods after time 0. Where it
+* holds two and skips the untrimmed search, it finishes after 71.75.
+let value = v(fast) lt v(vdd) / 2
+set raw_search = "$&value"
+let value = 77.5 / v(probe_fstart)
+if v(fast) gt v(vdd) / 2
+  let value = 72.5 / v(probe_fstart)
+end
 set tstop = "$&value"
 let value = v(probe_maxstep)
 set maxstep = "$&value"
@@ -60,8 +72,10 @@ let half_vdd = $half_vdd
 let tstop = $tstop
 
 * WINDOWS
-meas tran raw_from when v(raw_park)=$&half_vdd rise=1
-meas tran raw_to when v(raw_park)=$&half_vdd fall=1
+if $raw_search
+  meas tran raw_from when v(raw_park)=$&half_vdd rise=1
+  meas tran raw_to when v(raw_park)=$&half_vdd fall=1
+end
 meas tran trim_from when v(trim_park)=$&half_vdd rise=1
 meas tran trim_to when v(trim_park)=$&half_vdd fall=1
 meas tran release when v(rst_n)=$&half_vdd rise=1
@@ -69,8 +83,10 @@ meas tran done_at when v(done)=$&half_vdd rise=1
 meas tran finished_at when v(finished)=$&half_vdd rise=1
 
 * DELIVERED CURRENTS
-meas tran iin_raw avg i(vin_meter) from=$&raw_from to=$&raw_to
-meas tran iref_raw avg i(vref_meter) from=$&raw_from to=$&raw_to
+if $raw_search
+  meas tran iin_raw avg i(vin_meter) from=$&raw_from to=$&raw_to
+  meas tran iref_raw avg i(vref_meter) from=$&raw_from to=$&raw_to
+end
 meas tran iin_trim avg i(vin_meter) from=$&trim_from to=$&trim_to
 meas tran iref_trim avg i(vref_meter) from=$&trim_from to=$&trim_to
 
@@ -79,7 +95,6 @@ meas tran iref_trim avg i(vref_meter) from=$&trim_from to=$&trim_to
 * search window; the offset is then left unprinted, so its row fails.
 let raw_ok = v(raw_ok)[length(v(raw_ok)) - 1] gt half_vdd
 let trim_ok = v(trim_ok)[length(v(trim_ok)) - 1] gt half_vdd
-let offset_raw = (iin_raw - iref_raw) * 1e9
 let offset = (iin_trim - iref_trim) * 1e9
 let last = length(v(trim5)) - 1
 let magnitude = 0
@@ -95,11 +110,14 @@ let periods = (done_at - release) * fstart
 let delivered_iref_na = iref_trim * 1e9
 
 echo "delivered_iref_na = $&delivered_iref_na"
-echo "search_window_raw = $&raw_ok"
-echo "search_window_trim = $&trim_ok"
-if raw_ok
-  echo "offset_raw_na = $&offset_raw"
+if $raw_search
+  let offset_raw = (iin_raw - iref_raw) * 1e9
+  echo "search_window_raw = $&raw_ok"
+  if raw_ok
+    echo "offset_raw_na = $&offset_raw"
+  end
 end
+echo "search_window_trim = $&trim_ok"
 if trim_ok
   echo "offset_na = $&offset"
 end

@@ -1,12 +1,12 @@
-.subckt calib_seq vdd vss clk dec done rst_n raw_ok trim_ok raw_park trim_park finished
+.subckt calib_seq vdd vss clk dec done fast rst_n raw_ok trim_ok raw_park trim_park finished
 + c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
 
 * INPUT BRIDGES
-ain [%vd(clk vss) %vd(dec vss) %vd(done vss)] [dclk ddec ddone] seq_in
+ain [%vd(clk vss) %vd(dec vss) %vd(done vss) %vd(fast vss)] [dclk ddec ddone dfast] seq_in
 
 * SEQUENCER
 * The first node of each bracket list is the most significant bit of the vector.
-aseq [dclk ddec ddone]
+aseq [dclk ddec ddone dfast]
 + [drst_n draw_ok dtrim_ok draw_park dtrim_park dfinished
 + dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] seq_core
 

@@ -3,12 +3,12 @@
 module calib_seq #(
   parameter int SETTLE    = 4,
   parameter int RAW_SPAN  = 1600,  // codes of 0.25 nA
-  parameter int TRIM_SPAN = 128,
-  parameter int TRIM_HOLD = 2      // periods each trimmed level is applied
+  parameter int TRIM_SPAN = 128
 ) (
   input  logic               clk,
   input  logic               dec,
   input  logic               done,
+  input  logic               fast,       // start faster than 500 kHz
   output logic               rst_n     = 1'b0,
   output logic               raw_ok    = 1'b0,
   output logic               trim_ok   = 1'b0,
@@ -54,16 +54,25 @@ module calib_seq #(
 
   // The diode nodes settle with up to 0.5 us, so at 1 MHz the first
   // comparison after a level change still sees part of the previous level.
-  // The trimmed search judges each level on its last period only.
-  assign waiting = trimmed && held != 2'(TRIM_HOLD - 1);
+  // There the trimmed search holds each level two periods and judges it on
+  // the second. At 400 kHz the 1.25 us of reset settle it within one.
+  assign waiting = trimmed && fast && held == 2'd0;
 
   always_ff @(negedge clk) begin
     case (phase)
+      // No row reads the untrimmed threshold at fast start rates, so there
+      // the calibration starts at once.
       SETTLING: begin
         count <= count + 8'd1;
         if (count == 8'(SETTLE - 1)) begin
-          code  <= 12'(span);
-          phase <= CHECK_HIGH;
+          if (fast) begin
+            rst_n <= 1'b1;
+            code  <= '0;
+            phase <= WAIT_DONE;
+          end else begin
+            code  <= 12'(span);
+            phase <= CHECK_HIGH;
+          end
         end
       end
 

@@ -26,6 +26,7 @@ istep iin_norton 0 pwl(0 0 '51.85/fstart' 0 '51.85/fstart+5n' {step}
 
 .control
 set num_threads=1
+option klu
 
 * NORTON CORRECTION
 op

@@ -17,10 +17,12 @@ vprobe_fstart probe_fstart 0 {fstart}
 vprobe_iref probe_iref 0 {iref}
 vprobe_rnorton probe_rnorton 0 {rnorton}
 
-* TIME STEP
+* TIME STEP AND SOLVER
 * Steps of up to 100 ns left calib's figures at 400 kHz unchanged to 0.1 pA
 * and cut its CPU by a sixth. At 1 MHz the untrimmed search moved by 1.5 nA
-* with them, so faster start rates keep 25 ns.
+* with them, so faster start rates keep 25 ns. The benches that include this
+* file solve with KLU (option klu in their control sections), which took
+* another sixth off and left the figures unchanged.
 .param maxstep={fstart > 500k ? 25n : 100n}
 vprobe_maxstep probe_maxstep 0 {maxstep}
 

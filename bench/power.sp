@@ -15,6 +15,7 @@ rrst rst_n_source rst_n 1k
 
 .control
 set num_threads=1
+option klu
 
 * NORTON CORRECTION
 op

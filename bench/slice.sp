@@ -39,6 +39,7 @@ ipattern iin_norton 0 pwl(0 {-amplitude}
 
 .control
 set num_threads=1
+option klu
 
 * NORTON CORRECTION
 op

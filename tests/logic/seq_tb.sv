@@ -11,6 +11,7 @@ module seq_tb;
   logic               clk = 1'b0;
   logic               dec = 1'b0;
   logic               done = 1'b0;
+  logic               fast = 1'b0;
   logic               rst_n;
   logic               raw_ok;
   logic               trim_ok;
@@ -23,6 +24,7 @@ module seq_tb;
     .clk       (clk),
     .dec       (dec),
     .done      (done),
+    .fast      (fast),
     .rst_n     (rst_n),
     .raw_ok    (raw_ok),
     .trim_ok   (trim_ok),
@@ -116,6 +118,7 @@ module seq_tb;
     expect_trim_ok = flag_argument("trim_ok");
     inverted       = $test$plusargs("inverted");
     lagging        = $test$plusargs("lagging");
+    fast           = $test$plusargs("fast");
 
     for (int k = 1; k <= TIMEOUT_PERIODS && !finished; k++) begin
       @(posedge clk);
@@ -138,7 +141,7 @@ module seq_tb;
     end
 
     if (!finished) fail("no finish within the timeout");
-    if (raw_parks != 1 || trim_parks != 1)
+    if (raw_parks != (fast ? 0 : 1) || trim_parks != 1)
       fail($sformatf("%0d raw and %0d trimmed park periods", raw_parks, trim_parks));
     if (first_trim_check - done_seen < 2)
       fail($sformatf("trimmed search began %0d periods after done", first_trim_check - done_seen));

@@ -11,6 +11,7 @@ Controller and sequencer through d_cosim with a behavioural comparator
 * FORCE
 vdd vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 1.25u 2n 2n 1.248u 2.5u)
+vfast fast 0 0
 
 * The threshold moves when rst_n rises so that both searches have a known answer.
 bcode code 0 v = (-2048*v(c11) + 1024*v(c10) + 512*v(c9) + 256*v(c8) + 128*v(c7) + 64*v(c6)
@@ -19,7 +20,7 @@ bdec dec 0 v = (0.25*v(code) > (v(rst_n) > {vdd/2} ? {trim_na} : {raw_na})) ? {v
 
 * DUT
 xsar vdd 0 clk rst_n dec cal t6 t5 t4 t3 t2 t1 t0 half done quell_sar_cosim
-xseq vdd 0 clk dec done rst_n raw_ok trim_ok raw_park trim_park finished
+xseq vdd 0 clk dec done fast rst_n raw_ok trim_ok raw_park trim_park finished
 + c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 calib_seq
 
 .control
