@@ -29,6 +29,7 @@ gcode0 iin_norton 0 c0 0 '1*ilsb/vdd'
 
 .control
 set num_threads=1
+option klu
 
 * NORTON CORRECTION
 op
@@ -40,7 +41,8 @@ let value = v(probe_fstart)
 set fstart = "$&value"
 let value = v(vdd) / 2
 set half_vdd = "$&value"
-let value = 70 / v(probe_fstart)
+* The sequencer finishes in period 64.
+let value = 65 / v(probe_fstart)
 set tstop = "$&value"
 
 * DIODE-NODE TIME CONSTANT

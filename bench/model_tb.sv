@@ -3,11 +3,14 @@
 `timescale 1ns / 1ps
 
 module model_tb #(
-  parameter real IREF   = 1.0e-6,  // delivered reference, A
-  parameter real FSTART = 400.0e3
+  parameter real IREF    = 1.0e-6,  // delivered reference, A
+  parameter real FSTART  = 400.0e3,
+  parameter real IREF_ON = 0.0,     // s, when iref arrives, 0 for present from the start
+  parameter int  RELEASE = 8        // periods before rst_n rises
 );
 
   real        iin;
+  real        iref = IREF_ON > 0.0 ? 0.0 : IREF;
   real        idd;
   logic       start = 1'b0;
   logic       rst_n;
@@ -24,7 +27,7 @@ module model_tb #(
     `include "model_parameters.svh"
   ) dut (
     .iin   (iin),
-    .iref  (IREF),
+    .iref  (iref),
     .start (start),
     .rst_n (rst_n),
     .out   (out),
@@ -33,7 +36,7 @@ module model_tb #(
     .idd   (idd)
   );
 
-  model_driver #(.IREF(IREF)) driver (
+  model_driver #(.IREF(IREF), .RELEASE(RELEASE)) driver (
     .start        (start),
     .out          (out),
     .done         (done),
@@ -47,6 +50,14 @@ module model_tb #(
     .margin_na    (margin_na),
     .cal_periods  (cal_periods)
   );
+
+  // LATE REFERENCE
+  initial begin
+    if (IREF_ON > 0.0) begin
+      #(IREF_ON * 1.0e9);
+      iref = IREF;
+    end
+  end
 
   // START CLOCK
   // First rise a quarter period in, as in the transistor benches.
@@ -62,17 +73,47 @@ module model_tb #(
     end
   end
 
-  // FORCED CODE
-  // With +sign and +magnitude the search runs at that code instead of the
-  // model's own, to judge the model at another calibration's end point.
-  int sign_forced;
-  int magnitude_forced;
+  // REPLAY
+  // With +replay=FILE the controller's outputs follow another calibration
+  // period by period (lines of period, cal, sign, magnitude, half and done,
+  // from period 1), and the last line holds once the file ends. Each
+  // comparison is printed at the fall of start, where the controller takes it.
+  string replay_file;
+  int    replay_handle;
+  int    replay_period;
+  int    replay_cal;
+  int    replay_sign;
+  int    replay_magnitude;
+  int    replay_half;
+  int    replay_done;
+  int    expected_period = 1;
 
   initial begin
-    if ($value$plusargs("sign=%d", sign_forced) && $value$plusargs("magnitude=%d", magnitude_forced)) begin
-      @(posedge done);
-      force dut.trim = {1'(sign_forced), 6'(magnitude_forced)};
-      force dut.half = 1'b1;
+    if ($value$plusargs("replay=%s", replay_file)) begin
+      replay_handle = $fopen(replay_file, "r");
+      if (replay_handle == 0) begin
+        $display("error: cannot open the replay %s", replay_file);
+        $finish;
+      end
+      while ($fscanf(replay_handle, "%d %d %d %d %d %d\n", replay_period, replay_cal, replay_sign,
+                     replay_magnitude, replay_half, replay_done) == 6) begin
+        if (replay_period != expected_period) begin
+          $display("error: the replay gives period %0d where %0d was due", replay_period, expected_period);
+          $finish;
+        end
+        force dut.cal  = 1'(replay_cal);
+        force dut.trim = {1'(replay_sign), 6'(replay_magnitude)};
+        force dut.half = 1'(replay_half);
+        force dut.done = 1'(replay_done);
+        @(posedge start);
+        @(negedge start);
+        $display("comparison %0d difference_na %.4f decision %0d", replay_period, dut.difference * 1.0e9, out);
+        expected_period++;
+      end
+      if (expected_period == 1) begin
+        $display("error: the replay %s holds no periods", replay_file);
+        $finish;
+      end
     end
   end
 

@@ -20,3 +20,19 @@ model-records: model-runs
 	python3 scripts/model_records.py codes $(MODEL_RUNS)/tt_sample_1 doc/results/model_trim_codes.md
 	python3 scripts/model_records.py draws $(MODEL_RUNS) doc/results/model_draws.md
 	python3 scripts/model_records.py iref $(MODEL_RUNS) doc/results/model_iref.md
+
+# The transistors and the model with rst_n released 50 us before iref
+# arrives, as in the iref_late record. Each corner takes one model-bench run
+# of the iref_first deck beside the block runs.
+.PHONY: model-iref-late
+
+MODEL_LATE := $(BUILD)/model_iref_late
+
+model-iref-late: all
+	rm -rf $(MODEL_LATE) && mkdir -p $(MODEL_LATE)
+	status=0; for corner in tt ss_cold ff_hot; do \
+	  signoff sim bench/records.toml model_iref_late --corner $$corner --samples 0 -j 1 \
+	    --at irefon=70u --at rstperiod=8 --out $(MODEL_LATE)/$$corner > $(MODEL_LATE)/$$corner.log 2>&1 \
+	    || { tail -n 20 $(MODEL_LATE)/$$corner.log; status=1; }; \
+	done; \
+	python3 scripts/model_records.py late $(MODEL_LATE) doc/results/model_iref_late.md && exit $$status

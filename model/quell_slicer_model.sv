@@ -29,10 +29,17 @@ module quell_slicer_model #(
   parameter real IN_HALF  = 0.5 / 250.0,
 
   // DYNAMICS
-  // Defaults here and under SUPPLY are the model bench's means at tt.
+  // Defaults here, under REFERENCE BIAS and under SUPPLY are the model
+  // bench's means at tt.
   parameter real NODE_TAU         = 144e-9, // s, diode nodes
   parameter real DECIDE_DELAY     = 87e-9,  // s, start rising to out at 1 nA
   parameter real REGENERATION_TAU = 11.5e-9, // s, per neper of overdrive
+
+  // REFERENCE BIAS
+  // The gate line of Md is charged by iref itself, so a step of iref from
+  // nothing reaches the mirrors only after a dead time.
+  parameter real BIAS_CHARGE = 3.27e-12,    // C, line capacitance times the diode's n Vt
+  parameter real BIAS_FLOOR  = 6.25e-9,     // A, mirror current that starts the line's charging
 
   // SUPPLY
   parameter real STATIC_GAIN        = 2.85,    // static supply current less iin, per ampere of iref
@@ -91,20 +98,42 @@ module quell_slicer_model #(
     return code[6] ? gain : 0.0;
   endfunction
 
+  // REFERENCE BIAS
+  // The mirrors carry bias, not iref. With u = bias + BIAS_FLOOR the line
+  // obeys du/dt = u (iref + BIAS_FLOOR - u) / BIAS_CHARGE, whose logistic
+  // solution is taken from the last change of iref. A step from nothing waits
+  // about BIAS_CHARGE / iref * ln(iref / BIAS_FLOOR), then settles with
+  // BIAS_CHARGE / iref.
+  real     bias = 0.0;
+  real     bias_start = 0.0;
+  real     bias_input = 0.0;
+  realtime bias_since = 0.0;
+
+  function automatic real bias_at(input realtime now);
+    real from;
+    real goal;
+    from = bias_start + BIAS_FLOOR;
+    goal = bias_input + BIAS_FLOOR;
+    return goal / (1.0 + (goal / from - 1.0) * $exp(-goal * (now - bias_since) * 1.0e-9 / BIAS_CHARGE))
+           - BIAS_FLOOR;
+  endfunction
+
   // PORT CURRENTS
   // The changeover puts Mr2 on the input port while cal is high and the
   // detector there otherwise.
-  real in_target;
-  real ref_target;
+  function automatic real in_port(input real bias_now);
+    return (cal ? COPY_GAIN * bias_now : iin + INPUT_LEAK) + in_cells(trim, half) * bias_now;
+  endfunction
 
-  always @* begin
-    in_target  = (cal ? COPY_GAIN * iref : iin + INPUT_LEAK) + in_cells(trim, half) * iref;
-    ref_target = REFERENCE_GAIN * iref + ref_cells(trim, half) * iref;
-  end
+  function automatic real ref_port(input real bias_now);
+    return REFERENCE_GAIN * bias_now + ref_cells(trim, half) * bias_now;
+  endfunction
 
   // DIODE-NODE SETTLING
   // Each node follows its port current with one time constant. The state is
-  // brought up to date whenever a target moves and at every comparison.
+  // brought up to date whenever a target moves and at every comparison. The
+  // bias moves the targets too, but slowly next to NODE_TAU, so it is sampled
+  // at both edges of start.
   real     in_seen = 0.0;
   real     ref_seen = 0.0;
   real     in_goal = 0.0;
@@ -116,8 +145,14 @@ module quell_slicer_model #(
     return goal + (seen - goal) * $exp(-(($realtime - since) * 1.0e-9) / NODE_TAU);
   endfunction
 
-  // The nodes start settled at the first targets.
-  always @(in_target or ref_target) begin
+  task automatic follow();
+    real in_target;
+    real ref_target;
+    bias = bias_at($realtime);
+    in_target = in_port(bias);
+    ref_target = ref_port(bias);
+
+    // The nodes start settled at the first targets.
     if (settled_once) begin
       in_seen  = settle(in_goal, in_seen, updated);
       ref_seen = settle(ref_goal, ref_seen, updated);
@@ -129,7 +164,24 @@ module quell_slicer_model #(
     in_goal  = in_target;
     ref_goal = ref_target;
     updated  = $realtime;
+  endtask
+
+  // A model that starts with iref present starts settled.
+  initial begin
+    bias_input = iref;
+    bias_start = iref;
+    follow();
   end
+
+  always @(iref) begin
+    bias_start = bias_at($realtime);
+    bias_input = iref < 0.0 ? 0.0 : iref;
+    bias_since = $realtime;
+    follow();
+  end
+
+  always @(cal or trim or half or iin) follow();
+  always @(negedge start) follow();
 
   // COMPARISON
   // The threshold at the input port is (1 + MIRROR_ERROR) times the reference
@@ -144,6 +196,7 @@ module quell_slicer_model #(
   realtime rise;
 
   always @(posedge start) begin
+    follow();
     rise = $realtime;
     difference = settle(in_goal, in_seen, updated)
                - ((1.0 + MIRROR_ERROR) * settle(ref_goal, ref_seen, updated) + LATCH_OFFSET);
@@ -168,7 +221,7 @@ module quell_slicer_model #(
     last_rise = $realtime;
   end
 
-  always @* idd = iin + STATIC_GAIN * iref + DECISION_CHARGE * start_rate
+  always @* idd = iin + STATIC_GAIN * bias + DECISION_CHARGE * start_rate
                   + CONTROLLER_CURRENT * start_rate / 400.0e3;
 
 endmodule

@@ -2,7 +2,9 @@
 # Usage: scripts/model_records.py codes RUN OUTPUT
 #        scripts/model_records.py draws RUNS OUTPUT
 #        scripts/model_records.py iref RUNS OUTPUT
-# RUN is one model-bench run folder (its command.log), RUNS a folder of them.
+#        scripts/model_records.py late FOLDER OUTPUT
+# RUN is one model-bench run folder (its command.log), RUNS a folder of them,
+# FOLDER the signoff sim output of make model-iref-late, one folder a corner.
 import math
 import pathlib
 import random
@@ -255,10 +257,76 @@ def iref_sweep(runs, output):
     pathlib.Path(output).write_text("\n".join(text) + "\n")
 
 
+LATE_FIGURES = ["code_transistors", "code_model", "done_after_release_transistors", "done_after_release_model",
+                "calibration_comparisons", "calibration_disagreements", "calibration_error_na",
+                "parameter_bias_charge", "parameter_bias_floor"]
+LATE_FIGURE = re.compile(r"^([a-z_]+) = ([-+0-9.eE]+)\s*$", re.M)
+DISAGREEMENT = re.compile(r"^disagreement in period (\d+): (.*)$", re.M)
+
+
+def read_late(log):
+    if not log.exists():
+        raise RecordError(f"{log} is missing")
+    text = log.read_text()
+    found = {}
+    for name, value in LATE_FIGURE.findall(text):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise RecordError(f"{log} has no number for {name}")
+    missing = [name for name in LATE_FIGURES if name not in found]
+    if missing:
+        raise RecordError(f"{log} has no {', '.join(missing)}")
+    return found, DISAGREEMENT.findall(text)
+
+
+def late(folder, output):
+    corners = ["tt", "ss_cold", "ff_hot"]
+    rows = []
+    notes = []
+    for corner in corners:
+        logs = sorted(pathlib.Path(folder).glob(f"{corner}/spec/model_iref_late/*/command.log"))
+        if len(logs) != 1:
+            rows.append(f"| {corner} | no run ({len(logs)} logs) | | | | | | |")
+            continue
+        try:
+            found, disagreements = read_late(logs[0])
+        except RecordError as error:
+            rows.append(f"| {corner} | failed: {error} | | | | | | |")
+            continue
+        rows.append(f"| {logs[0].parent.name} | {found['code_transistors']:+.0f} | {found['code_model']:+.0f} "
+                    f"| {found['done_after_release_transistors']:.2f} | {found['done_after_release_model']:.0f} "
+                    f"| {found['calibration_comparisons']:.0f} | {found['calibration_disagreements']:.0f} "
+                    f"| {found['calibration_error_na']:.2f} |")
+        notes.append(f"| {logs[0].parent.name} | {found['parameter_bias_charge'] * 1e12:.3f} "
+                     f"| {found['parameter_bias_floor'] * 1e12:.3g} |")
+        notes += [f"| | period {period}: {text} | |" for period, text in disagreements]
+    text = ["# The model against the transistors with rst_n released 50 us before iref arrives",
+            "",
+            f"Made by `make model-iref-late`, which runs `scripts/model_bench.py --iref-late` through",
+            "`signoff sim bench/records.toml model_iref_late` at each corner with `--samples 0 --at irefon=70u",
+            f"--at rstperiod=8`, then `scripts/model_records.py late {folder} {output}`. The transistors",
+            "are bench/iref_first.sp on the extracted core and the schematic netlists of the other blocks. The model",
+            "takes its parameters, BIAS_CHARGE and BIAS_FLOOR among them, from the model bench's block runs at the",
+            "same corner, calibrates with its own quell_sar, and then replays the transistors' controller outputs",
+            "period by period. The calibration error is the largest margin of a comparison with cal high that the",
+            "model decides otherwise than the transistors, 0 when all agree.",
+            "",
+            "| Run | Code, transistors | Code, model | done after release, transistors (periods) "
+            "| done after release, model (periods) | Comparisons with cal high | Decided otherwise "
+            "| calibration_error_na |",
+            "|---|---|---|---|---|---|---|---|"] + rows
+    text += ["", "| Run | BIAS_CHARGE (pC) and comparisons decided otherwise | BIAS_FLOOR (pA) |", "|---|---|---|"]
+    text += notes
+    pathlib.Path(output).write_text("\n".join(text) + "\n")
+    if any("no run" in row or "failed" in row for row in rows):
+        raise RecordError("a corner has no usable run; the record lists it")
+
+
 def main(arguments):
-    commands = {"codes": codes, "draws": draws, "iref": iref_sweep}
+    commands = {"codes": codes, "draws": draws, "iref": iref_sweep, "late": late}
     if len(arguments) != 3 or arguments[0] not in commands:
-        print(__doc__ or "usage: model_records.py codes|draws|iref INPUT OUTPUT", file=sys.stderr)
+        print(__doc__ or "usage: model_records.py codes|draws|iref|late INPUT OUTPUT", file=sys.stderr)
         return 2
     try:
         commands[arguments[0]](arguments[1], arguments[2])

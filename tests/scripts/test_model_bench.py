@@ -42,7 +42,7 @@ LEAK = 0.5
 values = {"tau_node_ns": 144.0, "idd_static_na": 3800.0, "idd_average_na": 5000.0,
           "search_ok": 1.0, "finished": 1.0, "fstart": 400e3}
 # 60 ns at 1 nA and 5 ns a neper of overdrive, measured at 4 and 16 nA
-delays = {"delay_ns_rise3": 60.0 - 5.0 * math.log(4.0), "delay_ns_rise5": 60.0 - 5.0 * math.log(16.0)}
+delays = {"delay_ns_rise2": 60.0 - 5.0 * math.log(4.0), "delay_ns_rise4": 60.0 - 5.0 * math.log(16.0)}
 for window in range(1, 19):
     values.update({f"iin_na_w{window}": IREF, f"iref_na_w{window}": IREF,
                    f"in_port_na_w{window}": IREF + LEAK, f"ref_port_na_w{window}": 1.001 * IREF,
@@ -94,18 +94,91 @@ close("negative mirror error", negative["MIRROR_ERROR"], -0.02, 1e-6)
 check("levels", bench.level(1, 0) == -0.5 and bench.level(0, 0) == 0.5 and bench.level(1, 63) == -63.5,
       f"gave {bench.level(1, 0)}, {bench.level(0, 0)}, {bench.level(1, 63)}")
 
-# CODE BOUNDARY
-check("tie one LSB apart", bench.tie(0.5, -0.5, 0.2))
-check("no tie with a clear margin", not bench.tie(0.5, -0.5, 1.2))
-check("no tie two LSB apart", not bench.tie(2.5, 0.5, 0.2))
-check("no tie two LSB apart, other order", not bench.tie(0.5, 2.5, 0.2))
-check("tie, other order", bench.tie(-0.5, 0.5, 0.2))
+# CALIBRATION REPLAY
+# A controller with three votes: four settling periods and the sign at code
+# +0, then six trials. Period 2 has cal low and disagrees, which must not
+# count.
+def calibration(trial_votes, outs=None):
+    rows = [(1, 0, 0, 0, 0, 0, 1), (2, 0, 0, 0, 0, 0, 0)]
+    codes = [0] * (4 + trial_votes) + sum(([32 >> bit | 64 - (64 >> bit)] * trial_votes for bit in range(6)), [])
+    for index, code in enumerate(codes):
+        rows.append((3 + index, 1, 0, code & 63, 0, 0, 1))
+    rows.append((len(rows) + 1, 0, 0, 1, 1, 1, 1))
+    return rows
+
+
+three = calibration(3)
+check("three votes read back", bench.votes(three) == 3, f"gave {bench.votes(three)}")
+check("one vote read back", bench.votes(calibration(1)) == 1, f"gave {bench.votes(calibration(1))}")
+check("five votes read back", bench.votes(calibration(5)) == 5, f"gave {bench.votes(calibration(5))}")
+uneven = [row for row in calibration(3) if row[0] != 20]
+uneven = [(index + 1,) + row[1:] for index, row in enumerate(uneven)]
+raises("a trial one comparison short", bench.votes, uneven)
+raises("no magnitude trials", bench.votes, [(1, 1, 0, 0, 0, 0, 1), (2, 0, 0, 0, 0, 1, 1)])
+
+# The model agrees everywhere but in periods 10 and 20, where it decides 0 by
+# 1.5 and 2.5 nA, and in period 2 with cal low by 9 nA.
+model = {row[0]: (4.0, 1) for row in three}
+model[2] = (-9.0, 1)
+model[10] = (-1.5, 0)
+model[20] = (-2.5, 0)
+error, periods = bench.calibration_error(three, model)
+close("calibration error", error, 2.5, 1e-12)
+check("disagreements", periods == [10, 20], f"gave {periods}")
+model[10], model[20] = (-2.5, 0), (-1.5, 0)
+close("calibration error, other order", bench.calibration_error(three, model)[0], 2.5, 1e-12)
+model[10] = model[20] = (4.0, 1)
+close("calibration error with every decision agreeing", bench.calibration_error(three, model)[0], 0.0, 0.0)
+# A transistor decision of 0 against a model that decides 1 by 4 nA.
+flipped = [row[:6] + (0,) if row[0] == 15 else row for row in three]
+close("calibration error, transistors low", bench.calibration_error(flipped, model)[0], 4.0, 1e-12)
+del model[15]
+raises("a comparison that the model did not make", bench.calibration_error, three, model)
+
+text = (CASES / "comparisons.log").read_text()
+comparisons = bench.transistor_comparisons(text, "known")
+check("comparisons read back", len(comparisons) == 90 and bench.votes(comparisons) == 5,
+      f"gave {len(comparisons)} comparisons")
+for name in ("comparisons_garbled", "comparisons_gap", "comparisons_level"):
+    raises(f"{name} run log", bench.transistor_comparisons, (CASES / f"{name}.log").read_text(), name)
+raises("no comparisons", bench.transistor_comparisons, "offset_na = 0.3\n", "empty")
+replayed = bench.model_comparisons("comparison 1 difference_na -2.5000 decision 0\n"
+                                   "comparison 2 difference_na 1.2500 decision 1\n", "known")
+check("model comparisons read back", replayed == {1: (-2.5, 0), 2: (1.25, 1)}, f"gave {replayed}")
+raises("garbled model comparison", bench.model_comparisons,
+       "comparison 1 difference_na -2.5000 decision 0\ncomparison 2 difference_na x decision 1\n", "garbled")
+raises("model decision out of range", bench.model_comparisons, "comparison 1 difference_na -2.5 decision 2\n", "range")
+
+calib = (ROOT / "bench" / "calib.sp").read_text()
+recorded = bench.record_comparisons(calib)
+check("comparison record placed", "v(cal) v(half)" in recorded and recorded.index("echo \"comparison") < recorded.index("quit"))
+raises("comparison record on a changed deck", bench.record_comparisons, calib.replace("quit\n.endc", ".endc"))
+shortened = bench.calibration_deck(calib)
+check("calib deck shortened", "let value = 87 / v(probe_fstart)" in shortened and "tran 2n $tstop 0 50n" in shortened
+      and "option klu" in shortened and "echo \"comparison" in shortened)
+raises("calib deck with another stop", bench.calibration_deck, calib.replace("let value = 90 /", "let value = 95 /"))
+raises("deck without a control section", bench.with_klu, calib.replace("set num_threads=1", "set num_threads=2"))
+
+# BIAS
+# A logistic bias with 5 pC and a floor of 1 pA at 1 uA: half at 69.08 us
+# and 0.1 % at 103.61 us from the closed form. The model bench cannot run
+# that long, so the same figures scaled by 0.4 stand for 2 pC and 1 pA.
+bias = bench.bias_parameters({"bias_half_us": 69.08 * 0.4, "bias_settle_us": 103.61 * 0.4, "bias_final_na": 1000.0},
+                             1e-6)
+close("bias charge", bias["BIAS_CHARGE"], 2e-12, 0.01e-12)
+close("bias floor", bias["BIAS_FLOOR"], 1e-12, 0.02e-12)
+raises("bias half after its settling", bench.bias_parameters,
+       {"bias_half_us": 41.4, "bias_settle_us": 27.6, "bias_final_na": 1000.0}, 1e-6)
+raises("bias not settled within its run", bench.bias_parameters,
+       {"bias_half_us": 69.08, "bias_settle_us": 103.61, "bias_final_na": 1000.0}, 1e-6)
+raises("bias settled elsewhere", bench.bias_parameters,
+       {"bias_half_us": 27.6, "bias_settle_us": 41.4, "bias_final_na": 600.0}, 1e-6)
 
 # WRONG INPUTS
-swapped = {"delay_ns_rise3": delays["delay_ns_rise5"], "delay_ns_rise5": delays["delay_ns_rise3"]}
+swapped = {"delay_ns_rise2": delays["delay_ns_rise4"], "delay_ns_rise4": delays["delay_ns_rise2"]}
 raises("faster at 1 nA than at 16 nA", bench.parameters, values, swapped)
 raises("search out of its window", bench.parameters, dict(values, search_ok=0.0), delays)
-raises("unresolved comparison", bench.parameters, values, dict(delays, delay_ns_rise3=5056.6))
+raises("unresolved comparison", bench.parameters, values, dict(delays, delay_ns_rise2=5056.6))
 raises("no reference", bench.parameters, dict(values, iref_na_w1=0.0), delays)
 
 for name in ("garbled", "missing"):
