@@ -49,9 +49,11 @@ let after = time - 1e-6
 let tail = time gt 91e-6
 let final = mean(port * tail) / mean(tail)
 let error = abs(port / final - 1)
+let bias_onset_us = 1e6 * vecmin(after + (port lt final / 100))
 let bias_half_us = 1e6 * vecmin(after + (port lt final / 2))
 let bias_settle_us = 1e6 * vecmax(after * (error gt 0.001))
 let bias_final_na = 1e9 * final
+echo "bias_onset_us = $&bias_onset_us"
 echo "bias_half_us = $&bias_half_us"
 echo "bias_settle_us = $&bias_settle_us"
 echo "bias_final_na = $&bias_final_na"

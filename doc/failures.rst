@@ -314,3 +314,33 @@ Fix: the model bench measures the delay in a short run of its own
 (bench/model_delay.sp, 1 ns steps) at the threshold that its block run found.
 The whole-circuit benches keep 25 ns, because they judge decisions and
 thresholds, not times.
+
+A tie rule that hid the model's error
+-------------------------------------
+
+The rule above judged the model at the transistors' code only when the model's
+closest calibration comparison came within 1 nA of its threshold. The figure
+was then neither the difference of two thresholds after calibration nor a
+bound on it. With the model standing in for the transistors, a copy-gain error
+worth 3 nA printed 0.0 nA and one worth 1.5 nA printed -4.0 nA.
+
+Fix: the model bench replays the transistors' controller outputs in the model
+period by period. model_threshold is always the model's trimmed search at the
+transistors' final code less the transistors' threshold, with no tie rule. The
+calibration path gets its own figure, calibration_error_na, the largest margin
+of a comparison with cal high that the model decides otherwise than the
+transistors (row model_calibration).
+
+History in the delay run
+------------------------
+
+To shorten bench/model_delay.sp we tried 25 ns steps with breakpoints every
+1 ns from 10 ns before to 200 ns after each measured rise of start. The 4 nA
+decision came 4.8 ns early at tt sample 3, and still 4.9 ns early with 1 ns
+steps over the whole half period before the rise. The coarse steps earlier in
+the run change the state that the first comparisons leave behind, at a level
+that matters at 4 nA of overdrive. We did not trace which node holds it.
+
+Fix: the run keeps 1 ns steps throughout and takes its input steps one period
+earlier, so it stops at 3.3 periods instead of 4.6. Both delays came out the
+same to 1 ps.

@@ -38,8 +38,8 @@ module quell_slicer_model #(
   // REFERENCE BIAS
   // The gate line of Md is charged by iref itself, so a step of iref from
   // nothing reaches the mirrors only after a dead time.
-  parameter real BIAS_CHARGE = 3.27e-12,    // C, line capacitance times the diode's n Vt
-  parameter real BIAS_FLOOR  = 6.25e-9,     // A, mirror current that starts the line's charging
+  parameter real BIAS_DEAD_CHARGE = 14.0e-12, // C, delivered before the mirrors conduct
+  parameter real BIAS_CHARGE      = 3.6e-12,  // C, settling time constant times iref
 
   // SUPPLY
   parameter real STATIC_GAIN        = 2.85,    // static supply current less iin, per ampere of iref
@@ -99,23 +99,37 @@ module quell_slicer_model #(
   endfunction
 
   // REFERENCE BIAS
-  // The mirrors carry bias, not iref. With u = bias + BIAS_FLOOR the line
-  // obeys du/dt = u (iref + BIAS_FLOOR - u) / BIAS_CHARGE, whose logistic
-  // solution is taken from the last change of iref. A step from nothing waits
-  // about BIAS_CHARGE / iref * ln(iref / BIAS_FLOOR), then settles with
-  // BIAS_CHARGE / iref.
+  // The mirrors carry bias, not iref. From nothing, iref first charges the
+  // gate line with BIAS_DEAD_CHARGE while the mirrors stay off, and bias then
+  // settles on iref with the time constant BIAS_CHARGE / iref. A charged line
+  // is taken to keep its charge when iref falls, so a later rise of iref
+  // meets no dead time.
   real     bias = 0.0;
   real     bias_start = 0.0;
+  real     line_start = 0.0;  // C on the gate line, up to BIAS_DEAD_CHARGE
   real     bias_input = 0.0;
   realtime bias_since = 0.0;
 
   function automatic real bias_at(input realtime now);
-    real from;
-    real goal;
-    from = bias_start + BIAS_FLOOR;
-    goal = bias_input + BIAS_FLOOR;
-    return goal / (1.0 + (goal / from - 1.0) * $exp(-goal * (now - bias_since) * 1.0e-9 / BIAS_CHARGE))
-           - BIAS_FLOOR;
+    real elapsed;
+    real dead;
+    real rate;
+    elapsed = (now - bias_since) * 1.0e-9;
+    if (line_start < BIAS_DEAD_CHARGE) begin
+      if (bias_input <= 0.0) return 0.0;
+      dead = (BIAS_DEAD_CHARGE - line_start) / bias_input;
+      if (elapsed <= dead) return 0.0;
+      return bias_input * (1.0 - $exp(-(elapsed - dead) * bias_input / BIAS_CHARGE));
+    end
+    rate = (bias_input > bias_start ? bias_input : bias_start) / BIAS_CHARGE;
+    return bias_input + (bias_start - bias_input) * $exp(-elapsed * rate);
+  endfunction
+
+  function automatic real line_at(input realtime now);
+    real line;
+    if (line_start >= BIAS_DEAD_CHARGE) return BIAS_DEAD_CHARGE;
+    line = line_start + bias_input * (now - bias_since) * 1.0e-9;
+    return line < BIAS_DEAD_CHARGE ? line : BIAS_DEAD_CHARGE;
   endfunction
 
   // PORT CURRENTS
@@ -168,14 +182,16 @@ module quell_slicer_model #(
 
   // A model that starts with iref present starts settled.
   initial begin
-    bias_input = iref;
-    bias_start = iref;
+    bias_input = iref > 0.0 ? iref : 0.0;
+    bias_start = bias_input;
+    line_start = iref > 0.0 ? BIAS_DEAD_CHARGE : 0.0;
     follow();
   end
 
   always @(iref) begin
     bias_start = bias_at($realtime);
-    bias_input = iref < 0.0 ? 0.0 : iref;
+    line_start = line_at($realtime);
+    bias_input = iref > 0.0 ? iref : 0.0;
     bias_since = $realtime;
     follow();
   end

@@ -195,26 +195,26 @@ def delay_names():
 
 
 def bias_names():
-    return ["bias_half_us", "bias_settle_us", "bias_final_na"]
+    return ["bias_onset_us", "bias_half_us", "bias_settle_us", "bias_final_na"]
 
 
 def bias_parameters(values, iref):
-    """BIAS_CHARGE and BIAS_FLOOR of the model from the bias run's step of iref from nothing.
+    """BIAS_DEAD_CHARGE and BIAS_CHARGE of the model from the bias run's step of iref from nothing.
 
-    The model's bias is logistic, so the half point gives the dead time and
-    the 0.1 % point the time constant after it."""
-    half = values["bias_half_us"] * 1e-6
+    The model's bias stays at zero for a dead time and then settles with one
+    time constant, fitted to the points where the input port reaches 1 % and
+    stays within 0.1 %."""
+    onset = values["bias_onset_us"] * 1e-6
     settled = values["bias_settle_us"] * 1e-6
-    if not 0 < half < settled < BIAS_RUN_S:
-        raise BenchError(f"the bias run did not settle in order within its run: half at {half * 1e6:.2f} us, "
+    if not 0 < onset < settled < BIAS_RUN_S:
+        raise BenchError(f"the bias run did not settle in order within its run: 1 % at {onset * 1e6:.2f} us, "
                          f"0.1 % at {settled * 1e6:.2f} us")
     final = values["bias_final_na"] * 1e-9
     if abs(final / iref - 1) > 0.05:
         raise BenchError(f"the bias run settled at {final * 1e9:.1f} nA for iref {iref * 1e9:.1f} nA")
-    tau = (settled - half) / math.log(999.0)
-    spread = math.exp(half / tau)
-    floor = iref / spread
-    return {"BIAS_CHARGE": tau * (iref + floor), "BIAS_FLOOR": floor}
+    tau = (settled - onset) / (math.log(1000.0) - math.log(1 / 0.99))
+    dead = onset - tau * math.log(1 / 0.99)
+    return {"BIAS_DEAD_CHARGE": dead * iref, "BIAS_CHARGE": tau * iref}
 
 
 # PARAMETERS
@@ -431,7 +431,7 @@ def model_runs(header, netlist, folder, transistor_deck):
         transistor_text = finish_ngspice(transistors)
     model_parameters, iref, fstart = parameters(block, delays)
     model_parameters.update(bias_parameters(bias, iref))
-    return block, model_parameters, iref, fstart, transistor_text
+    return block, bias, model_parameters, iref, fstart, transistor_text
 
 
 def replay_comparisons(model_parameters, iref, fstart, folder, comparisons, controller_votes, **timing):
@@ -448,6 +448,13 @@ def replay_comparisons(model_parameters, iref, fstart, folder, comparisons, cont
     return replayed, error, [(period, comparisons[period - 1], model[period][0]) for period in disagreements]
 
 
+def print_bias(bias, model_parameters, iref):
+    """The bias run's half point beside the model's, as a check of the fit in between its two points."""
+    half = (model_parameters["BIAS_DEAD_CHARGE"] + model_parameters["BIAS_CHARGE"] * math.log(2)) / iref
+    print(f"bias_half_transistors_us = {bias['bias_half_us']:.3f}")
+    print(f"bias_half_model_us = {half * 1e6:.3f}")
+
+
 def print_calibration(comparisons, error, disagreements):
     print(f"calibration_comparisons = {sum(comparison[1] for comparison in comparisons)}")
     print(f"calibration_disagreements = {len(disagreements)}")
@@ -460,7 +467,7 @@ def print_calibration(comparisons, error, disagreements):
 def agreement():
     header, netlist, folder = environment()
     calib_deck = write_deck("calib.sp", header, netlist, folder, {"calib.sp": calibration_deck})
-    block, model_parameters, iref, fstart, calibration_text = model_runs(header, netlist, folder, calib_deck)
+    block, bias, model_parameters, iref, fstart, calibration_text = model_runs(header, netlist, folder, calib_deck)
     transistor = figures(calibration_text, ["offset_raw_na", "offset_na", "trim_sign", "trim_magnitude"],
                          "the calibration run")
     comparisons = transistor_comparisons(calibration_text, "the calibration run")
@@ -488,6 +495,7 @@ def agreement():
 
     for name, value in model_parameters.items():
         print(f"parameter_{name.lower()} = {value:.6g}")
+    print_bias(bias, model_parameters, iref)
     print(f"votes = {controller_votes}")
     print(f"level_model = {level(own['trim_sign'], own['trim_magnitude']):.1f}")
     print(f"level_transistors = {level(transistor['trim_sign'], transistor['trim_magnitude']):.1f}")
@@ -517,7 +525,7 @@ def iref_late():
         return text
 
     late_deck = write_deck("iref_first.sp", header, netlist, folder, {"iref_first.sp": timing})
-    _, model_parameters, iref, fstart, late_text = model_runs(header, netlist, folder, late_deck)
+    _, bias, model_parameters, iref, fstart, late_text = model_runs(header, netlist, folder, late_deck)
     transistor = figures(late_text, ["code", "done_after_release_periods"], "the transistor run")
     comparisons = transistor_comparisons(late_text, "the transistor run")
     controller_votes = votes(comparisons)
@@ -527,8 +535,9 @@ def iref_late():
     _, error, disagreements = replay_comparisons(model_parameters, iref, fstart, folder, comparisons,
                                                  controller_votes, iref_on=iref_on, release=release, window=False)
 
-    for name in ("BIAS_CHARGE", "BIAS_FLOOR"):
+    for name in ("BIAS_DEAD_CHARGE", "BIAS_CHARGE"):
         print(f"parameter_{name.lower()} = {model_parameters[name]:.6g}")
+    print_bias(bias, model_parameters, iref)
     print(f"votes = {controller_votes}")
     print(f"code_transistors = {transistor['code']:.0f}")
     print(f"code_model = {(-1 if own['trim_sign'] else 1) * own['trim_magnitude']:.0f}")

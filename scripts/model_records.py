@@ -259,7 +259,7 @@ def iref_sweep(runs, output):
 
 LATE_FIGURES = ["code_transistors", "code_model", "done_after_release_transistors", "done_after_release_model",
                 "calibration_comparisons", "calibration_disagreements", "calibration_error_na",
-                "parameter_bias_charge", "parameter_bias_floor"]
+                "parameter_bias_dead_charge", "parameter_bias_charge", "bias_half_transistors_us", "bias_half_model_us"]
 LATE_FIGURE = re.compile(r"^([a-z_]+) = ([-+0-9.eE]+)\s*$", re.M)
 DISAGREEMENT = re.compile(r"^disagreement in period (\d+): (.*)$", re.M)
 
@@ -283,6 +283,7 @@ def read_late(log):
 def late(folder, output):
     corners = ["tt", "ss_cold", "ff_hot"]
     rows = []
+    bias_rows = []
     notes = []
     for corner in corners:
         logs = sorted(pathlib.Path(folder).glob(f"{corner}/spec/model_iref_late/*/command.log"))
@@ -294,30 +295,39 @@ def late(folder, output):
         except RecordError as error:
             rows.append(f"| {corner} | failed: {error} | | | | | | |")
             continue
-        rows.append(f"| {logs[0].parent.name} | {found['code_transistors']:+.0f} | {found['code_model']:+.0f} "
+        run = logs[0].parent.name
+        rows.append(f"| {run} | {found['code_transistors']:+.0f} | {found['code_model']:+.0f} "
                     f"| {found['done_after_release_transistors']:.2f} | {found['done_after_release_model']:.0f} "
                     f"| {found['calibration_comparisons']:.0f} | {found['calibration_disagreements']:.0f} "
                     f"| {found['calibration_error_na']:.2f} |")
-        notes.append(f"| {logs[0].parent.name} | {found['parameter_bias_charge'] * 1e12:.3f} "
-                     f"| {found['parameter_bias_floor'] * 1e12:.3g} |")
-        notes += [f"| | period {period}: {text} | |" for period, text in disagreements]
+        bias_rows.append(f"| {run} | {found['parameter_bias_dead_charge'] * 1e12:.2f} "
+                         f"| {found['parameter_bias_charge'] * 1e12:.2f} | {found['bias_half_transistors_us']:.2f} "
+                         f"| {found['bias_half_model_us']:.2f} |")
+        notes += [f"- {run}, period {period}: {text}" for period, text in disagreements]
     text = ["# The model against the transistors with rst_n released 50 us before iref arrives",
             "",
-            f"Made by `make model-iref-late`, which runs `scripts/model_bench.py --iref-late` through",
+            "Made by `make model-iref-late`, which runs `scripts/model_bench.py --iref-late` through",
             "`signoff sim bench/records.toml model_iref_late` at each corner with `--samples 0 --at irefon=70u",
             f"--at rstperiod=8`, then `scripts/model_records.py late {folder} {output}`. The transistors",
-            "are bench/iref_first.sp on the extracted core and the schematic netlists of the other blocks. The model",
-            "takes its parameters, BIAS_CHARGE and BIAS_FLOOR among them, from the model bench's block runs at the",
-            "same corner, calibrates with its own quell_sar, and then replays the transistors' controller outputs",
-            "period by period. The calibration error is the largest margin of a comparison with cal high that the",
-            "model decides otherwise than the transistors, 0 when all agree.",
+            "run bench/iref_first.sp on the extracted core and the schematic netlists of the other blocks. The model",
+            "takes its parameters from the model bench's block runs at the same corner, calibrates with its own",
+            "quell_sar, and then replays the transistors' controller outputs period by period. The calibration",
+            "error is the largest margin of a comparison with cal high that the model decides otherwise than the",
+            "transistors, and 0 when all agree.",
             "",
             "| Run | Code, transistors | Code, model | done after release, transistors (periods) "
             "| done after release, model (periods) | Comparisons with cal high | Decided otherwise "
             "| calibration_error_na |",
             "|---|---|---|---|---|---|---|---|"] + rows
-    text += ["", "| Run | BIAS_CHARGE (pC) and comparisons decided otherwise | BIAS_FLOOR (pA) |", "|---|---|---|"]
-    text += notes
+    text += ["",
+             "The bias parameters come from bench/model_bias.sp, which steps iref from nothing at the same",
+             "corner. The half points check the fit between the 1 % and 0.1 % points that it uses.",
+             "",
+             "| Run | BIAS_DEAD_CHARGE (pC) | BIAS_CHARGE (pC) | Half point, transistors (us) | Half point, model (us) |",
+             "|---|---|---|---|---|"] + bias_rows
+    if notes:
+        text += ["", "Comparisons that the model decided otherwise (code, the transistors' decision, the model's margin):",
+                 ""] + notes
     pathlib.Path(output).write_text("\n".join(text) + "\n")
     if any("no run" in row or "failed" in row for row in rows):
         raise RecordError("a corner has no usable run; the record lists it")

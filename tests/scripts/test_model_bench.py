@@ -160,19 +160,16 @@ raises("calib deck with another stop", bench.calibration_deck, calib.replace("le
 raises("deck without a control section", bench.with_klu, calib.replace("set num_threads=1", "set num_threads=2"))
 
 # BIAS
-# A logistic bias with 5 pC and a floor of 1 pA at 1 uA: half at 69.08 us
-# and 0.1 % at 103.61 us from the closed form. The model bench cannot run
-# that long, so the same figures scaled by 0.4 stand for 2 pC and 1 pA.
-bias = bench.bias_parameters({"bias_half_us": 69.08 * 0.4, "bias_settle_us": 103.61 * 0.4, "bias_final_na": 1000.0},
-                             1e-6)
-close("bias charge", bias["BIAS_CHARGE"], 2e-12, 0.01e-12)
-close("bias floor", bias["BIAS_FLOOR"], 1e-12, 0.02e-12)
-raises("bias half after its settling", bench.bias_parameters,
-       {"bias_half_us": 41.4, "bias_settle_us": 27.6, "bias_final_na": 1000.0}, 1e-6)
-raises("bias not settled within its run", bench.bias_parameters,
-       {"bias_half_us": 69.08, "bias_settle_us": 103.61, "bias_final_na": 1000.0}, 1e-6)
-raises("bias settled elsewhere", bench.bias_parameters,
-       {"bias_half_us": 27.6, "bias_settle_us": 41.4, "bias_final_na": 600.0}, 1e-6)
+# A dead time of 14 us and a time constant of 3 us at 1 uA: 1 % at 14.0302 us
+# and 0.1 % at 34.7233 us.
+bias_values = {"bias_onset_us": 14.0302, "bias_half_us": 16.08, "bias_settle_us": 34.7233, "bias_final_na": 1000.0}
+bias = bench.bias_parameters(bias_values, 1e-6)
+close("bias dead charge", bias["BIAS_DEAD_CHARGE"], 14e-12, 0.001e-12)
+close("bias charge", bias["BIAS_CHARGE"], 3e-12, 0.001e-12)
+raises("bias onset after its settling", bench.bias_parameters,
+       dict(bias_values, bias_onset_us=34.7233, bias_settle_us=14.0302), 1e-6)
+raises("bias not settled within its run", bench.bias_parameters, dict(bias_values, bias_settle_us=86.0), 1e-6)
+raises("bias settled elsewhere", bench.bias_parameters, dict(bias_values, bias_final_na=600.0), 1e-6)
 
 # WRONG INPUTS
 swapped = {"delay_ns_rise2": delays["delay_ns_rise4"], "delay_ns_rise4": delays["delay_ns_rise2"]}
