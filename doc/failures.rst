@@ -344,3 +344,19 @@ that matters at 4 nA of overdrive. We did not trace which node holds it.
 Fix: the run keeps 1 ns steps throughout and takes its input steps one period
 earlier, so it stops at 3.3 periods instead of 4.6. Both delays came out the
 same to 1 ps.
+
+Bias that started too early in the model
+----------------------------------------
+
+Our first settling model of the reference bias was a logistic, which is what
+a diode charged by its own current below threshold gives, fitted to the bias
+run's half and 0.1 % points. At tt it put 6.3 nA (0.6 % of iref) on the
+mirrors the moment iref arrived. With rst_n released 50 us before iref, the
+model's DAC at code +56 overturned its decision 5.6 us after iref arrived.
+The transistors' decision still held 13.1 us after iref and had turned by
+15.6 us, because their mirrors carry almost nothing while the line charges
+and vcas lags it.
+
+Fix: the model's bias stays at zero until iref has delivered BIAS_DEAD_CHARGE
+and then settles with one time constant, BIAS_CHARGE / iref, fitted to the
+points where the input port reaches 1 % and stays within 0.1 %.

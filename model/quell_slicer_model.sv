@@ -145,9 +145,7 @@ module quell_slicer_model #(
 
   // DIODE-NODE SETTLING
   // Each node follows its port current with one time constant. The state is
-  // brought up to date whenever a target moves and at every comparison. The
-  // bias moves the targets too, but slowly next to NODE_TAU, so it is sampled
-  // at both edges of start.
+  // brought up to date whenever a target moves and at every comparison.
   real     in_seen = 0.0;
   real     ref_seen = 0.0;
   real     in_goal = 0.0;
@@ -159,10 +157,14 @@ module quell_slicer_model #(
     return goal + (seen - goal) * $exp(-(($realtime - since) * 1.0e-9) / NODE_TAU);
   endfunction
 
+  bit bias_moving = 1'b0;
+
   task automatic follow();
     real in_target;
     real ref_target;
     bias = bias_at($realtime);
+    bias_moving = (bias_input > 0.0 && line_at($realtime) < BIAS_DEAD_CHARGE)
+                  || (bias > bias_input ? bias - bias_input : bias_input - bias) > 1.0e-12;
     in_target = in_port(bias);
     ref_target = ref_port(bias);
 
@@ -198,6 +200,15 @@ module quell_slicer_model #(
 
   always @(cal or trim or half or iin) follow();
   always @(negedge start) follow();
+
+  // While the bias moves, the nodes are brought up to date every 50 ns, well
+  // inside NODE_TAU. Sampled only at the edges of start, a bias that rose
+  // between two edges reached the comparison without its settling.
+  always begin
+    wait (bias_moving);
+    #50;
+    follow();
+  end
 
   // COMPARISON
   // The threshold at the input port is (1 + MIRROR_ERROR) times the reference
