@@ -443,8 +443,8 @@ def replay_comparisons(model_parameters, iref, fstart, folder, comparisons, cont
     final = comparisons[-1]
     if (replayed["trim_sign"], replayed["trim_magnitude"]) != (final[2], final[3]):
         raise BenchError("the replay did not hold the transistors' final code")
-    error, disagreements = calibration_error(comparisons, model_comparisons(replay_text, "the model's replay"))
     model = model_comparisons(replay_text, "the model's replay")
+    error, disagreements = calibration_error(comparisons, model)
     return replayed, error, [(period, comparisons[period - 1], model[period][0]) for period in disagreements]
 
 
