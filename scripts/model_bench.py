@@ -31,6 +31,7 @@ COPY = 16
 SEARCH_ZERO = 17
 SEARCH_BIT5 = 18   # code +32, bit 5 on the reference side
 OVERDRIVES_NA = {2: 4.0, 4: 16.0}   # rising edges of start in bench/model_delay.sp
+CALIBRATION_PERIODS = 87            # start periods of the calib deck that the model bench runs
 BIAS_RUN_S = 85e-6                  # after the step of bench/model_bias.sp, before its final window
 
 
@@ -109,17 +110,20 @@ def with_klu(text):
 
 
 def calibration_deck(text):
-    """The calib deck stopped at period 87, once its trimmed search has finished, printing every comparison.
+    """The calib deck stopped by period 87, printing every comparison.
 
-    Its longest step goes from 25 to 50 ns. At tt sample 3 that left every
-    comparison, the code and both thresholds unchanged, where the block run's
-    window currents moved by up to 0.4 nA, so the block run keeps 25 ns."""
-    stop = "let value = 90 / v(probe_fstart)"
+    With five votes a decision the trimmed search finishes in period 87, and
+    with fewer votes sooner, so the deck's own stop is kept where it is
+    earlier. Its longest step goes from 25 to 50 ns. At tt sample 3 that left
+    every comparison, the code and both thresholds unchanged, where the block
+    run's window currents moved by up to 0.4 nA, so the block run keeps 25 ns."""
+    stops = re.findall(r"^let value = (\d+) / v\(probe_fstart\)$", text, re.M)
     step = "tran 2n $tstop 0 25n"
-    if text.count(stop) != 1 or text.count(step) != 1:
+    if len(stops) != 1 or text.count(step) != 1:
         raise BenchError("the calib deck no longer has the stop time and step that the model bench changes")
-    text = text.replace(stop, "let value = 87 / v(probe_fstart)").replace(step, "tran 2n $tstop 0 50n")
-    return record_comparisons(with_klu(text))
+    periods = min(int(stops[0]), CALIBRATION_PERIODS)
+    text = text.replace(f"let value = {stops[0]} / v(probe_fstart)", f"let value = {periods} / v(probe_fstart)")
+    return record_comparisons(with_klu(text.replace(step, "tran 2n $tstop 0 50n")))
 
 
 def inline(path, transforms, depth=0):

@@ -156,7 +156,11 @@ raises("comparison record on a changed deck", bench.record_comparisons, calib.re
 shortened = bench.calibration_deck(calib)
 check("calib deck shortened", "let value = 87 / v(probe_fstart)" in shortened and "tran 2n $tstop 0 50n" in shortened
       and "option klu" in shortened and "echo \"comparison" in shortened)
-raises("calib deck with another stop", bench.calibration_deck, calib.replace("let value = 90 /", "let value = 95 /"))
+check("calib deck with a longer stop", "let value = 87 / v(probe_fstart)"
+      in bench.calibration_deck(calib.replace("let value = 90 /", "let value = 95 /")))
+check("calib deck with a shorter stop", "let value = 70 / v(probe_fstart)"
+      in bench.calibration_deck(calib.replace("let value = 90 /", "let value = 70 /")))
+raises("calib deck without its stop", bench.calibration_deck, calib.replace("let value = 90 /", "let value = 9.5 /"))
 raises("deck without a control section", bench.with_klu, calib.replace("set num_threads=1", "set num_threads=2"))
 
 # BIAS
