@@ -392,10 +392,57 @@ run deck by hand with the input held at iref + 8 nA for 14 periods after the
 two at iref - 8 nA, and every one of those decisions was 0. With iref + 8 nA
 applied straight after done, from the input at iref, the decision at iref
 before the step and the 24 after it were all 1. calib at the same point put
-the trimmed threshold at +1.14 nA. The comparator therefore kept its last decision across a 16 nA step at this
-point, and the cause is not yet known. The short reset phase at 1 MHz is the
+the trimmed threshold at +1.14 nA. The comparator therefore kept its last
+decision across a 16 nA step at this point, and the cause is not yet known. The short reset phase at 1 MHz is the
 first suspect, because it leaves less time to restore vin and vref after a
 decision.
 
 Fix: none yet. The same runs at 400 kHz and the runs at sf_high_hot decided
 right. The 1 MHz rate is a stretch aim, and no row judges decisions there.
+
+A tie rule that hid the model's error
+-------------------------------------
+
+The rule of "Calibrations that end one LSB apart" judged the model at the
+transistors' code only when the model's
+closest calibration comparison came within 1 nA of its threshold. The figure
+was then neither the difference of two thresholds after calibration nor a
+bound on it. With the model standing in for the transistors, a copy-gain error
+worth 3 nA printed 0.0 nA and one worth 1.5 nA printed -4.0 nA.
+
+Fix: the model bench replays the transistors' controller outputs in the model
+period by period. model_threshold is always the model's trimmed search at the
+transistors' final code less the transistors' threshold, with no tie rule. The
+calibration path gets its own figure, calibration_error_na, the largest margin
+of a comparison with cal high that the model decides otherwise than the
+transistors (row model_calibration).
+
+History in the delay run
+------------------------
+
+To shorten bench/model_delay.sp we tried 25 ns steps with breakpoints every
+1 ns from 10 ns before to 200 ns after each measured rise of start. The 4 nA
+decision came 4.8 ns early at tt sample 3, and still 4.9 ns early with 1 ns
+steps over the whole half period before the rise. The coarse steps earlier in
+the run change the state that the first comparisons leave behind, at a level
+that matters at 4 nA of overdrive. We did not trace which node holds it.
+
+Fix: the run keeps 1 ns steps throughout and takes its input steps one period
+earlier, so it stops at 3.3 periods instead of 4.6. Both delays came out the
+same to 1 ps.
+
+Bias that started too early in the model
+----------------------------------------
+
+Our first settling model of the reference bias was a logistic, which is what
+a diode charged by its own current below threshold gives, fitted to the bias
+run's half and 0.1 % points. At tt it put 6.3 nA (0.6 % of iref) on the
+mirrors the moment iref arrived. With rst_n released 50 us before iref, the
+model's DAC at code +56 overturned its decision 5.6 us after iref arrived.
+The transistors' decision still held 13.1 us after iref and had turned by
+15.6 us, because their mirrors carry almost nothing while the line charges
+and vcas lags it.
+
+Fix: the model's bias stays at zero until iref has delivered BIAS_DEAD_CHARGE
+and then settles with one time constant, BIAS_CHARGE / iref, fitted to the
+points where the input port reaches 1 % and stays within 0.1 %.

@@ -29,10 +29,17 @@ module quell_slicer_model #(
   parameter real IN_HALF  = 0.5 / 250.0,
 
   // DYNAMICS
-  // Defaults here and under SUPPLY are the model bench's means at tt.
+  // Defaults here, under REFERENCE BIAS and under SUPPLY are the model
+  // bench's means at tt.
   parameter real NODE_TAU         = 144e-9, // s, diode nodes
   parameter real DECIDE_DELAY     = 87e-9,  // s, start rising to out at 1 nA
   parameter real REGENERATION_TAU = 11.5e-9, // s, per neper of overdrive
+
+  // REFERENCE BIAS
+  // The gate line of Md is charged by iref itself, so a step of iref from
+  // nothing reaches the mirrors only after a dead time.
+  parameter real BIAS_DEAD_CHARGE = 14.0e-12, // C, delivered before the mirrors conduct
+  parameter real BIAS_CHARGE      = 3.6e-12,  // C, settling time constant times iref
 
   // SUPPLY
   parameter real STATIC_GAIN        = 2.85,    // static supply current less iin, per ampere of iref
@@ -91,16 +98,50 @@ module quell_slicer_model #(
     return code[6] ? gain : 0.0;
   endfunction
 
+  // REFERENCE BIAS
+  // The mirrors carry bias, not iref. From nothing, iref first charges the
+  // gate line with BIAS_DEAD_CHARGE while the mirrors stay off, and bias then
+  // settles on iref with the time constant BIAS_CHARGE / iref. A charged line
+  // is taken to keep its charge when iref falls, so a later rise of iref
+  // meets no dead time.
+  real     bias = 0.0;
+  real     bias_start = 0.0;
+  real     line_start = 0.0;  // C on the gate line, up to BIAS_DEAD_CHARGE
+  real     bias_input = 0.0;
+  realtime bias_since = 0.0;
+
+  function automatic real bias_at(input realtime now);
+    real elapsed;
+    real dead;
+    real rate;
+    elapsed = (now - bias_since) * 1.0e-9;
+    if (line_start < BIAS_DEAD_CHARGE) begin
+      if (bias_input <= 0.0) return 0.0;
+      dead = (BIAS_DEAD_CHARGE - line_start) / bias_input;
+      if (elapsed <= dead) return 0.0;
+      return bias_input * (1.0 - $exp(-(elapsed - dead) * bias_input / BIAS_CHARGE));
+    end
+    rate = (bias_input > bias_start ? bias_input : bias_start) / BIAS_CHARGE;
+    return bias_input + (bias_start - bias_input) * $exp(-elapsed * rate);
+  endfunction
+
+  function automatic real line_at(input realtime now);
+    real line;
+    if (line_start >= BIAS_DEAD_CHARGE) return BIAS_DEAD_CHARGE;
+    line = line_start + bias_input * (now - bias_since) * 1.0e-9;
+    return line < BIAS_DEAD_CHARGE ? line : BIAS_DEAD_CHARGE;
+  endfunction
+
   // PORT CURRENTS
   // The changeover puts Mr2 on the input port while cal is high and the
   // detector there otherwise.
-  real in_target;
-  real ref_target;
+  function automatic real in_port(input real bias_now);
+    return (cal ? COPY_GAIN * bias_now : iin + INPUT_LEAK) + in_cells(trim, half) * bias_now;
+  endfunction
 
-  always @* begin
-    in_target  = (cal ? COPY_GAIN * iref : iin + INPUT_LEAK) + in_cells(trim, half) * iref;
-    ref_target = REFERENCE_GAIN * iref + ref_cells(trim, half) * iref;
-  end
+  function automatic real ref_port(input real bias_now);
+    return REFERENCE_GAIN * bias_now + ref_cells(trim, half) * bias_now;
+  endfunction
 
   // DIODE-NODE SETTLING
   // Each node follows its port current with one time constant. The state is
@@ -116,8 +157,18 @@ module quell_slicer_model #(
     return goal + (seen - goal) * $exp(-(($realtime - since) * 1.0e-9) / NODE_TAU);
   endfunction
 
-  // The nodes start settled at the first targets.
-  always @(in_target or ref_target) begin
+  bit bias_moving = 1'b0;
+
+  task automatic follow();
+    real in_target;
+    real ref_target;
+    bias = bias_at($realtime);
+    bias_moving = (bias_input > 0.0 && line_at($realtime) < BIAS_DEAD_CHARGE)
+                  || (bias > bias_input ? bias - bias_input : bias_input - bias) > 1.0e-12;
+    in_target = in_port(bias);
+    ref_target = ref_port(bias);
+
+    // The nodes start settled at the first targets.
     if (settled_once) begin
       in_seen  = settle(in_goal, in_seen, updated);
       ref_seen = settle(ref_goal, ref_seen, updated);
@@ -129,6 +180,34 @@ module quell_slicer_model #(
     in_goal  = in_target;
     ref_goal = ref_target;
     updated  = $realtime;
+  endtask
+
+  // A model that starts with iref present starts settled.
+  initial begin
+    bias_input = iref > 0.0 ? iref : 0.0;
+    bias_start = bias_input;
+    line_start = iref > 0.0 ? BIAS_DEAD_CHARGE : 0.0;
+    follow();
+  end
+
+  always @(iref) begin
+    bias_start = bias_at($realtime);
+    line_start = line_at($realtime);
+    bias_input = iref > 0.0 ? iref : 0.0;
+    bias_since = $realtime;
+    follow();
+  end
+
+  always @(cal or trim or half or iin) follow();
+  always @(negedge start) follow();
+
+  // While the bias moves, the nodes are brought up to date every 50 ns, well
+  // inside NODE_TAU. Sampled only at the edges of start, a bias that rose
+  // between two edges reached the comparison without its settling.
+  always begin
+    wait (bias_moving);
+    #50;
+    follow();
   end
 
   // COMPARISON
@@ -144,6 +223,7 @@ module quell_slicer_model #(
   realtime rise;
 
   always @(posedge start) begin
+    follow();
     rise = $realtime;
     difference = settle(in_goal, in_seen, updated)
                - ((1.0 + MIRROR_ERROR) * settle(ref_goal, ref_seen, updated) + LATCH_OFFSET);
@@ -168,7 +248,7 @@ module quell_slicer_model #(
     last_rise = $realtime;
   end
 
-  always @* idd = iin + STATIC_GAIN * iref + DECISION_CHARGE * start_rate
+  always @* idd = iin + STATIC_GAIN * bias + DECISION_CHARGE * start_rate
                   + CONTROLLER_CURRENT * start_rate / 400.0e3;
 
 endmodule

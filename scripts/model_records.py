@@ -2,8 +2,10 @@
 # Usage: scripts/model_records.py codes RUN OUTPUT
 #        scripts/model_records.py draws RUNS OUTPUT
 #        scripts/model_records.py iref RUNS OUTPUT
+#        scripts/model_records.py late FOLDER OUTPUT
 #        scripts/model_records.py noise CORNERS OUTPUT CORNER=SIGMA_NA ...
 # RUN is one model-bench run folder (its command.log), RUNS a folder of them,
+# FOLDER the signoff sim output of make model-iref-late, one folder a corner,
 # CORNERS a folder of RUNS named after their corners.
 import concurrent.futures
 import math
@@ -405,10 +407,86 @@ def sigma_arguments(arguments):
     return sigmas
 
 
+LATE_FIGURES = ["code_transistors", "code_model", "done_after_release_transistors", "done_after_release_model",
+                "calibration_comparisons", "calibration_disagreements", "calibration_error_na",
+                "parameter_bias_dead_charge", "parameter_bias_charge", "bias_half_transistors_us", "bias_half_model_us"]
+LATE_FIGURE = re.compile(r"^([a-z_]+) = ([-+0-9.eE]+)\s*$", re.M)
+DISAGREEMENT = re.compile(r"^disagreement in period (\d+): (.*)$", re.M)
+
+
+def read_late(log):
+    if not log.exists():
+        raise RecordError(f"{log} is missing")
+    text = log.read_text()
+    found = {}
+    for name, value in LATE_FIGURE.findall(text):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise RecordError(f"{log} has no number for {name}")
+    missing = [name for name in LATE_FIGURES if name not in found]
+    if missing:
+        raise RecordError(f"{log} has no {', '.join(missing)}")
+    return found, DISAGREEMENT.findall(text)
+
+
+def late(folder, output):
+    corners = ["tt", "ss_cold", "ff_hot"]
+    rows = []
+    bias_rows = []
+    notes = []
+    for corner in corners:
+        logs = sorted(pathlib.Path(folder).glob(f"{corner}/spec/model_iref_late/*/command.log"))
+        if len(logs) != 1:
+            rows.append(f"| {corner} | no run ({len(logs)} logs) | | | | | | |")
+            continue
+        try:
+            found, disagreements = read_late(logs[0])
+        except RecordError as error:
+            rows.append(f"| {corner} | failed: {error} | | | | | | |")
+            continue
+        run = logs[0].parent.name
+        rows.append(f"| {run} | {found['code_transistors']:+.0f} | {found['code_model']:+.0f} "
+                    f"| {found['done_after_release_transistors']:.2f} | {found['done_after_release_model']:.0f} "
+                    f"| {found['calibration_comparisons']:.0f} | {found['calibration_disagreements']:.0f} "
+                    f"| {found['calibration_error_na']:.2f} |")
+        bias_rows.append(f"| {run} | {found['parameter_bias_dead_charge'] * 1e12:.2f} "
+                         f"| {found['parameter_bias_charge'] * 1e12:.2f} | {found['bias_half_transistors_us']:.2f} "
+                         f"| {found['bias_half_model_us']:.2f} |")
+        notes += [f"- {run}, period {period}: {text}" for period, text in disagreements]
+    text = ["# The model against the transistors with rst_n released 50 us before iref arrives",
+            "",
+            "Made by `make model-iref-late`, which runs `scripts/model_bench.py --iref-late` through",
+            "`signoff sim bench/records.toml model_iref_late` at each corner with `--samples 0 --at irefon=70u",
+            f"--at rstperiod=8`, then `scripts/model_records.py late {folder} {output}`. The transistors",
+            "run bench/iref_first.sp on the extracted core and the schematic netlists of the other blocks. The model",
+            "takes its parameters from the model bench's block runs at the same corner, calibrates with its own",
+            "quell_sar, and then replays the transistors' controller outputs period by period. The calibration",
+            "error is the largest margin of a comparison with cal high that the model decides otherwise than the",
+            "transistors, and 0 when all agree.",
+            "",
+            "| Run | Code, transistors | Code, model | done after release, transistors (periods) "
+            "| done after release, model (periods) | Comparisons with cal high | Decided otherwise "
+            "| calibration_error_na |",
+            "|---|---|---|---|---|---|---|---|"] + rows
+    text += ["",
+             "The bias parameters come from bench/model_bias.sp, which steps iref from nothing at the same",
+             "corner. The half points check the fit between the 1 % and 0.1 % points that it uses.",
+             "",
+             "| Run | BIAS_DEAD_CHARGE (pC) | BIAS_CHARGE (pC) | Half point, transistors (us) | Half point, model (us) |",
+             "|---|---|---|---|---|"] + bias_rows
+    if notes:
+        text += ["", "Comparisons that the model decided otherwise (code, the transistors' decision, the model's margin):",
+                 ""] + notes
+    pathlib.Path(output).write_text("\n".join(text) + "\n")
+    if any("no run" in row or "failed" in row for row in rows):
+        raise RecordError("a corner has no usable run; the record lists it")
+
+
 def main(arguments):
-    commands = {"codes": codes, "draws": draws, "iref": iref_sweep, "noise": None}
+    commands = {"codes": codes, "draws": draws, "iref": iref_sweep, "late": late, "noise": None}
     if len(arguments) < 3 or arguments[0] not in commands or (arguments[0] != "noise" and len(arguments) != 3):
-        print("usage: model_records.py codes|draws|iref INPUT OUTPUT, or noise CORNERS OUTPUT CORNER=SIGMA_NA ...",
+        print("usage: model_records.py codes|draws|iref|late INPUT OUTPUT, or noise CORNERS OUTPUT CORNER=SIGMA_NA ...",
               file=sys.stderr)
         return 2
     try:
