@@ -12,6 +12,13 @@ diode-node capacitors, changed the plan, and one further reviewer read only the
 specification and the changed plan and worked cases 12 to 16 by hand, with
 operating points of single kit devices for gm.
 
+Cases 21 to 24 and 27 come from reading the work again after the core was
+drawn and every row met. Those review runs edited the extracted netlist of the
+core at ss_cold without mismatch, held calibrated codes at other temperatures
+and supplies, and made large input steps. One further reviewer who had no part
+in the work read the plan of the repairs. Cases 25 and 26 come from the
+records made for the repairs.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 34 8 30 24
@@ -217,6 +224,84 @@ operating points of single kit devices for gm.
        cascode bias lags the gate line, which overshoots by up to 94 mV.
      - minor at 400 kHz, where the first comparison comes 65 us after iref;
        the first sign vote at the 1 MHz stretch rate comes 0.6 us early
-     - None yet. A start-up path for the cascode bias is proposed and stands
-       on the pending list as ``crossings-settling``.
-     - ``make crossings`` (doc/results/crossings.md).
+     - The port rule now asks for 80 us between iref and rst_n rising, which
+       covers the slowest crossing by 23 us without the controller's settling
+       periods. The start-up path for the cascode bias stays on the pending
+       list as ``crossings-settling``.
+     - ``make crossings`` (doc/results/crossings.md), ``make powerup-order``
+       (doc/results/powerup.md).
+   * - 21
+     - Each mirror diode lay 2.7 um off its outputs' centroid, the two mirrors
+       in opposite directions, and only the top row lay 1.62 um from the well
+       edge. 1 mV more on the top row moved the threshold at ss_cold from +2.1
+       to +9.6 nA. The trim removes it at its own temperature only, and the
+       trimmed threshold drifts with the code.
+     - serious
+     - One row of eight units, each mirror's outputs one column either side of
+       its own diode, dummies at both ends, every unit the same distance from
+       the well edges. The layout script prints each group's centroid.
+     - Centroid table from ``layout/quell_core.tcl`` (doc/layout.rst).
+       ``make drift`` records the held threshold over temperature and supply
+       (doc/results/drift.md).
+   * - 22
+     - The stacked vin/vref crossover gave vref 0.113 fF more to vss and
+       0.040 fF more to vdd than vin, and the in and ref coupling acted the
+       other way. The threshold moves about 20 nA per fF of imbalance on vin
+       or vref, 80 nA per fF on start.
+     - serious
+     - The crossover is drawn as mirror images in metal2 with vref in metal3
+       and a metal3 strip on vin. Every term agrees within 0.017 fF, and the
+       routing rule for vin and vref above the core is in doc/layout.rst.
+     - ``make core-balance``, ``make core-coupling`` and ``make
+       core-threshold``: the extracted threshold without mismatch lies
+       0.50 nA from the schematic's at tt, ss_cold and ff_hot.
+   * - 23
+     - The model bench judged the model at the transistors' code only when its
+       calibration came near a code boundary, so a 3 nA copy-gain error
+       printed 0.0 nA and a 1.5 nA one printed -4.0 nA. The replica-capacitor
+       fault moved no model parameter.
+     - serious
+     - model_threshold always compares at the transistors' final code. The
+       model replays the transistors' controller outputs period by period,
+       and calibration_error_na gives the largest margin of a cal-high
+       comparison that it decides otherwise (our own row model_calibration,
+       at most 3 nA). replica_cap_on_dummy is aimed at that row.
+     - model_threshold and model_calibration in CI, and the fault on
+       model_calibration.
+   * - 24
+     - The port rule asked for iin stable 0.5 us before start rises. Steps to
+       8 nA beyond iref from the other side of it, made 0.6 us ahead, were
+       decided wrong at tt, ss_cold and ff_hot.
+     - serious
+     - The port table gives the setup time by starting level: 1.1 us from
+       0 uA, 0.9 us from 0.3 uA and 0.8 us from 2 uA. No circuit change was
+       tried.
+     - ``make input-setup`` (doc/results/input_setup.md).
+   * - 25
+     - The offset budget added its terms linearly, although the worst cases
+       do not coincide, and the votes had no record behind them.
+     - serious
+     - The model calibrates 5000 drawn parameter sets with each corner's
+       S-curve sigma on every comparison at 1, 3, 5 and 7 votes. The margin
+       of a 99.9 % point within 8 nA was fixed first. No vote count keeps it
+       at every corner, so the controller keeps five votes and
+       ``offset-noise`` stays on the pending list with its figure.
+     - ``make noise-votes`` (doc/results/noise_votes.md).
+   * - 26
+     - At sf_low_hot, 1 MHz and iref 0.6 uA the comparator decided 0 for
+       14 periods with the input at iref + 8 nA after two periods at
+       iref - 8 nA, where calib puts the trimmed threshold at +1.14 nA.
+     - serious at the 1 MHz stretch rate, none at 400 kHz
+     - None yet. The cause is not known and stands on the pending list as
+       ``ports-1mhz-hold``.
+     - ``make powerup-order`` (doc/results/powerup.md).
+   * - 27
+     - CI took 2,120 s against its aim of 30 minutes, with four block
+       configurations still to come.
+     - serious for the CI aim
+     - The 400 kHz whole-circuit benches take steps of up to 100 ns and every
+       whole-circuit bench solves with KLU, with figures unchanged. calib
+       holds each trimmed level one period at 400 kHz and skips the untrimmed
+       search at 1 MHz, where no row reads it. The model bench's runs stop
+       where their measurements end.
+     - .ci/run prints its wall time and each bench's run times.
