@@ -37,13 +37,18 @@ test-own:
 	tests/run
 
 # SIGN-OFF
-# Every configuration in signoff/, whole. The verdict is the last line.
+# Every configuration in signoff/, whole and side by side, each log printed
+# once all have ended. The verdict is each log's last line.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: all
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config 2>&1 | tee $(BUILD)/signoff-$$(basename $$config .toml).log || status=1; \
-	done; exit $$status
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > $(BUILD)/signoff-$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat $(BUILD)/signoff-$$(basename $$config .toml).log; done; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)
