@@ -6,7 +6,7 @@ records: calib-cdet calib-repulse bias-dc iref-first
 
 calib-cdet: all
 	scripts/record.sh bench/records.toml calib_cdet doc/results/calib_cdet.md \
-	  "Offset after calibration against the detector capacitance" --samples 0 --at cdetector=0,100f,200f,300f,450f,600f -j 3
+	  "Offset after calibration against the detector capacitance" --samples 0 --at cdetector=0,100f,200f,300f,450f,600f -j 2
 
 calib-repulse: all
 	scripts/record.sh bench/records.toml recal doc/results/recal.md \
