@@ -6,7 +6,7 @@
 
 SCURVE_CONFIG := bench/noise_records.toml
 SCURVE_RUNS := $(BUILD)/scurve
-SCURVE_JOBS := 3
+SCURVE_JOBS := 2
 SCURVE_CORNERS := tt ss_cold ff_hot
 
 # Label, corner, sources, then the bench parameters of the run. The longest
