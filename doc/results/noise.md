@@ -6,9 +6,9 @@ The deck simulates quell_core with quell_outlatch, quell_calsw in use and quell_
 
 | Corner | in_rms (nA) | kt_c (nA) | in_total (nA) | Band (MHz) | t_split (ns) | C reset (fF) | Split level (V) | Core | Run folder |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2.77355 | 1.41046 | 3.11159 | 48.4088 | 10.3287 | 102.429 | 0.80941 | extracted | build/noise_records/tt |
-| ss_cold | 2.77415 | 1.3135 | 3.0694 | 46.9682 | 10.6455 | 103.691 | 0.830543 | extracted | build/noise_records/ss_cold |
-| ff_hot | 3.257 | 1.65995 | 3.65561 | 53.5057 | 9.3448 | 101.576 | 0.823232 | extracted | build/noise_records/ff_hot |
+| tt | 2.78698 | 1.39421 | 3.11626 | 47.8735 | 10.4442 | 102.333 | 0.80941 | extracted | build/noise_records/tt |
+| ss_cold | 2.78867 | 1.2995 | 3.07659 | 46.4904 | 10.7549 | 103.588 | 0.830543 | extracted | build/noise_records/ss_cold |
+| ff_hot | 3.27107 | 1.64059 | 3.65943 | 52.9017 | 9.4515 | 101.5 | 0.823232 | extracted | build/noise_records/ff_hot |
 
 ## Group shares
 
