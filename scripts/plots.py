@@ -7,6 +7,7 @@ import math
 import pathlib
 import re
 import sys
+import textwrap
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -226,7 +227,8 @@ def limit_line(axes, value, label):
 def new_figure(pyplot, title, subtitle):
     figure, axes = pyplot.subplots(figsize=SIZE_INCHES, dpi=DPI)
     figure.suptitle(title, fontsize=11)
-    axes.set_title(subtitle, fontsize=8)
+    axes.set_title(textwrap.fill(subtitle, 90), fontsize=8)
+    figure.subplots_adjust(top=0.82)
     return figure, axes
 
 
