@@ -28,19 +28,19 @@ Terms
    * - calibration against use (switch charge, off-switch leakage)
      - 1.5 nA
    * - detector capacitance from 200 to 450 fF, against 300 fF
-     - 1.8 nA
+     - 2.0 nA
    * - noise in the seven trim decisions, majority of five, 1.62 sigma
-     - 3.9 nA
+     - 4.0 nA
    * - linear sum
-     - 15.1 nA
+     - 15.3 nA
 
 Detector term
 -------------
 
 ``make calib-cdet`` runs calib without mismatch at 0, 100, 200, 300, 450 and
 600 fF on the pin, at every corner. The worst distance from the 300 fF
-figure over 200 to 450 fF is 1.77 nA (ff_hot, 200 fF). Over 0 to 600 fF it is
-6.2 nA (ff_hot, no capacitance), which is why the port table bounds the
+figure over 200 to 450 fF is 1.99 nA (ff_hot, 450 fF). Over 0 to 600 fF it is
+7.3 nA (ff_hot, no capacitance), which is why the port table bounds the
 capacitance.
 
 Noise term
@@ -55,26 +55,28 @@ Noise term
   2.03 sigma for three, 1.62 sigma for five, 1.39 sigma for seven and
   1.23 sigma for nine.
 - sigma is the largest S-curve figure over the three corners
-  (``make scurve``, doc/results/scurve.md): 2.42 nA at tt, against 2.25 nA at ss_cold and 2.24 nA at ff_hot. These are thermal noise only, because a transient carries no flicker noise.
+  (``make scurve``, doc/results/scurve.md): 2.46 nA at ss_cold, against
+  2.26 nA at tt and 2.23 nA at ff_hot. These are thermal noise only, because
+  a transient carries no flicker noise.
 - The .noise estimate of the ``noise`` bench (``make noise-records``,
-  doc/results/noise.md) gives 2.77, 2.77 and 3.26 nA at tt, ss_cold and
+  doc/results/noise.md) gives 2.79, 2.79 and 3.27 nA at tt, ss_cold and
   ff_hot, with flicker and the reference path, referred through the DC gain
   over a band that ends at 1/(2 t_split). With the sampled reset term it gives
-  3.11, 3.07 and 3.66 nA. It is an estimate at the balanced latch point and
-  lies about 30 % above the S-curve at tt.
+  3.12, 3.08 and 3.66 nA. It is an estimate at the balanced latch point and
+  lies about 40 % above the S-curve at tt.
 
 Votes
 -----
 
 The budget does not close with the measured sigma, so fewer votes are not
 an option and the calibration keeps five (done in period 44). Seven votes
-would take 0.56 nA off the noise term at 14 more periods, which does not
+would take 0.57 nA off the noise term at 14 more periods, which does not
 close it either. The noise itself has to come down.
 
 Where it stands
 ---------------
 
-- The linear sum is 15.1 nA against 12 nA and does not close.
+- The linear sum is 15.3 nA against 12 nA and does not close.
 - The calib runs are noiseless transients, so offset_trim is judged without
   noise. This stands on the pending list as ``offset-noise``, with the
   attempts to lower the noise in doc/results/scurve_attempts.md.
