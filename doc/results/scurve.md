@@ -18,18 +18,32 @@ The largest sigma is 2.46 nA at ss_cold, which misses the aim of at most 2 nA.
 
 | Run | Corner | Sources | Sigma (nA) | Centre (nA) | Sigma given the previous decision (nA) | Hysteresis (nA) | Decisions | TS fine / coarse (ns) | CPU (s) | Run folder | Core |
 |---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_off | tt | none | 0.19 ± 0.01 | -1.66 ± 0.01 | 0.31 ± 0.04 | 0.57 ± 0.10 | 2100 | 1 / 50 | 393 | build/scurve/tt_off | extracted 1e3ccaaa |
 
 - tt: the first half of each point's decisions gives 2.30 ± 0.14 nA against 2.26 ± 0.10 nA from all of them.
 - ss_cold: the first half of each point's decisions gives 2.43 ± 0.13 nA against 2.46 ± 0.09 nA from all of them.
 - ff_hot: the first half of each point's decisions gives 2.23 ± 0.13 nA against 2.23 ± 0.09 nA from all of them.
+- tt_off: the first half of each point's decisions gives 0.19 ± 0.02 nA against 0.19 ± 0.01 nA from all of them.
 - tt: 1840 decisions repeat the one before, against 1836 for independent decisions at the same fractions.
 - ss_cold: 1679 decisions repeat the one before, against 1688 for independent decisions at the same fractions.
 - ff_hot: 1821 decisions repeat the one before, against 1809 for independent decisions at the same fractions.
+- tt_off: 2044 decisions repeat the one before, against 1968 for independent decisions at the same fractions.
+- tt_mirror: 1701 decisions repeat the one before, against 1704 for independent decisions at the same fractions.
+- tt_latch: 1692 decisions repeat the one before, against 1690 for independent decisions at the same fractions.
+- tt_reset: 1770 decisions repeat the one before, against 1766 for independent decisions at the same fractions.
+- tt_reference: 1759 decisions repeat the one before, against 1734 for independent decisions at the same fractions.
+- tt_off ran with mirror=0, latch=0, reset=0, reference=0, span=1.5n.
 
 ## Groups alone at tt
 
 | Run | Corner | Sources | Sigma (nA) | Centre (nA) | Sigma given the previous decision (nA) | Hysteresis (nA) | Decisions | TS fine / coarse (ns) | CPU (s) | Run folder | Core |
 |---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_mirror | tt | mirror | 1.20 ± 0.04 | -2.17 ± 0.05 | 1.20 ± 0.05 | 0.00 ± 0.12 | 2100 | 1 / 50 | 1047 | build/scurve/tt_mirror | extracted 1e3ccaaa |
+| tt_latch | tt | latch | 1.36 ± 0.05 | -2.10 ± 0.05 | 1.37 ± 0.06 | 0.04 ± 0.13 | 2100 | 1 / 50 | 1038 | build/scurve/tt_latch | extracted 1e3ccaaa |
+| tt_reset | tt | reset | 1.03 ± 0.04 | -2.23 ± 0.04 | 1.05 ± 0.05 | 0.08 ± 0.11 | 2100 | 1 / 50 | 940 | build/scurve/tt_reset | extracted 1e3ccaaa |
+| tt_reference | tt | reference | 0.91 ± 0.03 | -1.77 ± 0.04 | 0.96 ± 0.05 | 0.22 ± 0.10 | 2100 | 1 / 50 | 408 | build/scurve/tt_reference | extracted 1e3ccaaa |
+
+The groups summed in squares give 2.27 nA.
 
 ## Reference path
 
