@@ -351,13 +351,13 @@ def noise(corners_folder, output, sigmas):
             "steps, so the offset is the threshold that the chip keeps. The rows without votes are the",
             "noiseless calibrations.",
             "",
-            f"| Corner | Sigma (nA) | Runs | Votes | Within +-{LIMIT_NA:g} nA | Worst (nA) | 99.9 % point (nA) "
+            f"| Corner | Sigma (nA) | Runs | Votes | Beyond +-{LIMIT_NA:g} nA | Worst (nA) | 99.9 % point (nA) "
             "| Mean (nA) | Sigma of offset (nA) | At magnitude 63 |",
             "|---|---|---|---|---|---|---|---|---|---|"]
     for corner, sigma_na, runs, votes, offsets, extremes in rows:
-        within = sum(1 for offset in offsets if abs(offset) <= LIMIT_NA) / len(offsets)
+        beyond = sum(1 for offset in offsets if abs(offset) > LIMIT_NA)
         worst = max(offsets, key=abs)
-        text.append(f"| {corner} | {sigma_na:.2f} | {runs} | {votes} | {within * 100:.1f} % | {worst:.2f} | "
+        text.append(f"| {corner} | {sigma_na:.2f} | {runs} | {votes} | {beyond} of {len(offsets)} | {worst:.2f} | "
                     f"{quantile_of_magnitude(offsets, POINT_FRACTION):.2f} | {statistics.fmean(offsets):.2f} | "
                     f"{statistics.stdev(offsets):.2f} | {extremes} |")
     text += ["",

@@ -90,7 +90,7 @@ with tempfile.TemporaryDirectory() as folder:
     chosen = records.noise(CASES / "noise", output, {"quiet": 0.01})
     text = output.read_text()
     check("quiet corner keeps the margin with one vote", chosen == 1, str(chosen))
-    check("quiet corner offsets", "| quiet | 0.01 | 2 | 5 | 100.0 % | -0.50 | 0.50 |" in text, text)
+    check("quiet corner offsets", "| quiet | 0.01 | 2 | 5 | 0 of 8 | -0.50 | 0.50 |" in text, text)
     raises("loud corner", records.noise, CASES / "noise", output, {"quiet": 0.01, "loud": 30.0})
     check("loud corner written", "No vote count keeps it at every corner, and the controller keeps its 5 votes."
           in output.read_text(), output.read_text())
