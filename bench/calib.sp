@@ -52,13 +52,13 @@ set fstart = "$&value"
 let value = v(vdd) / 2
 set half_vdd = "$&value"
 * At 400 kHz the sequencer searches the untrimmed threshold, holds each
-* trimmed level one period and finishes 76.75 periods after time 0. Where it
-* holds two and skips the untrimmed search, it finishes after 71.75.
+* trimmed level one period and finishes 90.75 periods after time 0. Where it
+* holds two and skips the untrimmed search, it finishes after 85.75.
 let value = v(fast) lt v(vdd) / 2
 set raw_search = "$&value"
-let value = 77.5 / v(probe_fstart)
+let value = 91.5 / v(probe_fstart)
 if v(fast) gt v(vdd) / 2
-  let value = 72.5 / v(probe_fstart)
+  let value = 86.5 / v(probe_fstart)
 end
 set tstop = "$&value"
 let value = v(probe_maxstep)

@@ -12,17 +12,17 @@ xsar vdd vss clk rst_n dec cal trim6 trim5 trim4 trim3 trim2 trim1 trim0 half do
 
 * RESET
 * iref is present from the operating point. rst_n rises at 20 us, in period 0
-* of the controller; done rises at the falling edge that ends period 43.
+* of the controller; done rises at the falling edge that ends period 57.
 vrst rst_n_source 0 pwl(0 0 '8/fstart' 0 '8/fstart+2n' {vdd})
 rrst rst_n_source rst_n 1k
 
 * INPUT STEPS
 * Each step lands 0.1 period after a falling edge, so it settles during reset.
-* The first compare after done (at 52.25 periods) sees the first step.
-istep iin_norton 0 pwl(0 0 '51.85/fstart' 0 '51.85/fstart+5n' {step}
-+ '52.85/fstart' {step} '52.85/fstart+5n' {-step}
-+ '53.85/fstart' {-step} '53.85/fstart+5n' {step}
-+ '54.85/fstart' {step} '54.85/fstart+5n' {-step})
+* The first compare after done (at 66.25 periods) sees the first step.
+istep iin_norton 0 pwl(0 0 '65.85/fstart' 0 '65.85/fstart+5n' {step}
++ '66.85/fstart' {step} '66.85/fstart+5n' {-step}
++ '67.85/fstart' {-step} '67.85/fstart+5n' {step}
++ '68.85/fstart' {step} '68.85/fstart+5n' {-step})
 
 .control
 set num_threads=1
@@ -40,7 +40,7 @@ let value = v(probe_fstart)
 set fstart = "$&value"
 let value = v(vdd) / 2
 set half_vdd = "$&value"
-let value = 56.5 / v(probe_fstart)
+let value = 70.5 / v(probe_fstart)
 set tstop = "$&value"
 let value = v(probe_maxstep)
 set maxstep = "$&value"
@@ -56,7 +56,7 @@ let tstop = $tstop
 meas tran done_at when v(done)=$&half_vdd rise=1
 let wrong = 0
 let expected = 1
-foreach k 52 53 54 55
+foreach k 66 67 68 69
   let at = ($k + 1.2) / fstart
   meas tran out_$k find v(out) at=$&at
   let from = ($k - 0.1) / fstart
@@ -72,11 +72,11 @@ foreach k 52 53 54 55
   let expected = 1 - expected
 end
 
-* The steps are placed for done at 51.75 periods; a controller that finishes
+* The steps are placed for done at 65.75 periods; a controller that finishes
 * later leaves the figure unprinted.
 let done_periods = done_at * fstart
 echo "done_periods = $&done_periods"
-if done_periods lt 52
+if done_periods lt 66
   echo "wrong_decisions = $&wrong"
 end
 quit

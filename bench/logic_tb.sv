@@ -25,7 +25,7 @@ module logic_tb #(
   parameter real NODE_TAU       = 100e-9,
   parameter real NOISE          = 0.0,
   parameter int  SEED           = 1,
-  parameter int  VOTES          = 5
+  parameter int  VOTES          = 7
 );
 
   localparam realtime PERIOD = 2500ns;       // start at 400 kHz

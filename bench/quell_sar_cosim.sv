@@ -3,7 +3,7 @@ module quell_sar_cosim (
   output logic [9:0]  out   // {cal, trim[6:0], half, done}
 );
 
-  quell_sar #(.VOTES(5)) sar (
+  quell_sar sar (
     .clk   (in[2]),
     .rst_n (in[1]),
     .dec   (in[0]),

@@ -12,7 +12,7 @@ xsar vdd vss clk rst_n dec cal trim6 trim5 trim4 trim3 trim2 trim1 trim0 half do
 
 * RESET
 * iref is present from the operating point. rst_n rises at 20 us; done rises
-* at 51.75 periods.
+* at 65.75 periods.
 vrst rst_n_source 0 pwl(0 0 '8/fstart' 0 '8/fstart+2n' {vdd})
 rrst rst_n_source rst_n 1k
 
@@ -20,22 +20,22 @@ rrst rst_n_source rst_n 1k
 * 16 bits of PRBS7 (x^7 + x^6 + 1) from seed 0x5A, one a start period from the
 * first compare after done; iin is iref plus or minus the amplitude.
 ipattern iin_norton 0 pwl(0 {-amplitude}
-+ '51.85/fstart' {-amplitude} '51.85/fstart+5n' {amplitude}
-+ '52.85/fstart' {amplitude} '52.85/fstart+5n' {amplitude}
-+ '53.85/fstart' {amplitude} '53.85/fstart+5n' {-amplitude}
-+ '54.85/fstart' {-amplitude} '54.85/fstart+5n' {amplitude}
-+ '55.85/fstart' {amplitude} '55.85/fstart+5n' {amplitude}
-+ '56.85/fstart' {amplitude} '56.85/fstart+5n' {amplitude}
-+ '57.85/fstart' {amplitude} '57.85/fstart+5n' {amplitude}
-+ '58.85/fstart' {amplitude} '58.85/fstart+5n' {-amplitude}
-+ '59.85/fstart' {-amplitude} '59.85/fstart+5n' {amplitude}
-+ '60.85/fstart' {amplitude} '60.85/fstart+5n' {amplitude}
-+ '61.85/fstart' {amplitude} '61.85/fstart+5n' {-amplitude}
-+ '62.85/fstart' {-amplitude} '62.85/fstart+5n' {-amplitude}
-+ '63.85/fstart' {-amplitude} '63.85/fstart+5n' {-amplitude}
-+ '64.85/fstart' {-amplitude} '64.85/fstart+5n' {amplitude}
-+ '65.85/fstart' {amplitude} '65.85/fstart+5n' {amplitude}
-+ '66.85/fstart' {amplitude} '66.85/fstart+5n' {-amplitude})
++ '65.85/fstart' {-amplitude} '65.85/fstart+5n' {amplitude}
++ '66.85/fstart' {amplitude} '66.85/fstart+5n' {amplitude}
++ '67.85/fstart' {amplitude} '67.85/fstart+5n' {-amplitude}
++ '68.85/fstart' {-amplitude} '68.85/fstart+5n' {amplitude}
++ '69.85/fstart' {amplitude} '69.85/fstart+5n' {amplitude}
++ '70.85/fstart' {amplitude} '70.85/fstart+5n' {amplitude}
++ '71.85/fstart' {amplitude} '71.85/fstart+5n' {amplitude}
++ '72.85/fstart' {amplitude} '72.85/fstart+5n' {-amplitude}
++ '73.85/fstart' {-amplitude} '73.85/fstart+5n' {amplitude}
++ '74.85/fstart' {amplitude} '74.85/fstart+5n' {amplitude}
++ '75.85/fstart' {amplitude} '75.85/fstart+5n' {-amplitude}
++ '76.85/fstart' {-amplitude} '76.85/fstart+5n' {-amplitude}
++ '77.85/fstart' {-amplitude} '77.85/fstart+5n' {-amplitude}
++ '78.85/fstart' {-amplitude} '78.85/fstart+5n' {amplitude}
++ '79.85/fstart' {amplitude} '79.85/fstart+5n' {amplitude}
++ '80.85/fstart' {amplitude} '80.85/fstart+5n' {-amplitude})
 
 .control
 set num_threads=1
@@ -53,7 +53,7 @@ let value = v(probe_fstart)
 set fstart = "$&value"
 let value = v(vdd) / 2
 set half_vdd = "$&value"
-let value = 68.5 / v(probe_fstart)
+let value = 82.5 / v(probe_fstart)
 set tstop = "$&value"
 let value = v(probe_maxstep)
 set maxstep = "$&value"
@@ -70,7 +70,7 @@ meas tran done_at when v(done)=$&half_vdd rise=1
 let errors = 0
 let index = 0
 while index lt 16
-  let k = 52 + index
+  let k = 66 + index
   let at = (k + 1.2) / fstart
   meas tran out_bit find v(out) at=$&at
   let decided = out_bit gt half_vdd
@@ -86,11 +86,11 @@ let delivered_iref_na = iref_mean * 1e9
 echo "delivered_iin_na = $&delivered_iin_na"
 echo "delivered_iref_na = $&delivered_iref_na"
 
-* The pattern is placed for done at 51.75 periods; a controller that finishes
+* The pattern is placed for done at 65.75 periods; a controller that finishes
 * later leaves the figure unprinted.
 let done_periods = done_at * fstart
 echo "done_periods = $&done_periods"
-if done_periods lt 52
+if done_periods lt 66
   echo "bit_errors = $&errors"
 end
 quit

@@ -29,10 +29,10 @@ Terms
      - 1.5 nA
    * - detector capacitance from 200 to 450 fF, against 300 fF
      - 2.0 nA
-   * - noise in the seven trim decisions, majority of five, 1.62 sigma
-     - 4.0 nA
+   * - noise in the seven trim decisions, majority of seven, 1.39 sigma
+     - 3.4 nA
    * - linear sum
-     - 15.3 nA
+     - 14.75 nA
 
 Detector term
 -------------
@@ -68,15 +68,51 @@ Noise term
 Votes
 -----
 
-The budget does not close with the measured sigma, so fewer votes are not
-an option and the calibration keeps five (done in period 44). Seven votes
-would take 0.57 nA off the noise term at 14 more periods, which does not
-close it either. The noise itself has to come down.
+The linear sum adds worst cases that do not coincide, so the votes come from
+a model record instead (``make noise-votes``, doc/results/noise_votes.md). It
+calibrates 5000 parameter sets a corner, drawn from the block statistics of
+model-bench runs on the extracted core, with each corner's S-curve sigma on
+every comparison, and finds the threshold that each calibration leaves. We
+fixed the margin first: the 99.9 % point within 8 nA at every corner, which
+leaves a third of the limit for what the model does not hold (the detector's
+capacitance and drift).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Votes
+     - tt (nA)
+     - ss_cold (nA)
+     - ff_hot (nA)
+   * - none (noiseless)
+     - 6.00
+     - 6.75
+     - 7.75
+   * - 1
+     - 9.00
+     - 9.50
+     - 10.00
+   * - 3
+     - 8.00
+     - 8.25
+     - 8.75
+   * - 5
+     - 7.25
+     - 7.75
+     - 8.75
+   * - 7
+     - 6.75
+     - 7.75
+     - 8.00
+
+Seven votes are the fewest that keep the margin at every corner, so the
+controller takes seven and done rises in period 58. One calibration in 5000
+ended beyond 12 nA, at ss_cold with one vote; none did with three or more.
 
 Where it stands
 ---------------
 
-- The linear sum is 15.3 nA against 12 nA and does not close.
+- The linear sum is 14.75 nA against 12 nA and does not close, but the record
+  with the terms drawn together keeps 99.9 % of calibrations within 8 nA.
 - The calib runs are noiseless transients, so offset_trim is judged without
-  noise. This stands on the pending list as ``offset-noise``, with the
-  attempts to lower the noise in doc/results/scurve_attempts.md.
+  noise. The record above stands in for a transient run with noise.

@@ -283,9 +283,10 @@ records made for the repairs.
      - serious
      - The model calibrates 5000 drawn parameter sets with each corner's
        S-curve sigma on every comparison at 1, 3, 5 and 7 votes. The margin
-       of a 99.9 % point within 8 nA was fixed first. No vote count keeps it
-       at every corner, so the controller keeps five votes and
-       ``offset-noise`` stays on the pending list with its figure.
+       of a 99.9 % point within 8 nA was fixed first. Seven votes are the
+       fewest that keep it (6.75, 7.75 and 8.00 nA at tt, ss_cold and ff_hot,
+       against 8.75 nA at ff_hot with five), so the controller takes seven
+       and done rises in period 58.
      - ``make noise-votes`` (doc/results/noise_votes.md).
    * - 26
      - At sf_low_hot, 1 MHz and iref 0.6 uA the comparator decided 0 for

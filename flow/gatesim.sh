@@ -23,7 +23,7 @@ sed 's/text\[i\] inside {\["0":"9"\], "\.", "-", "+", "e"}/(text[i] >= "0" \&\& 
   "$root/tests/logic/sar_tb.sv" > "$work/sar_tb.sv"
 
 # BUILD
-iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s sar_tb -o "$work/sar_tb.vvp" \
+iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s sar_tb -Psar_tb.VOTES=7 -o "$work/sar_tb.vvp" \
   "$work/sar_tb.sv" "$root/flow/gatesim_shell.sv" "$work/quell_sar_routed.v" \
   "$kit/primitives.v" "$kit/sky130_fd_sc_hd.v" > "$work/build.log" 2>&1 || {
   cat "$work/build.log" >&2
@@ -32,9 +32,9 @@ iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s sar_tb -o "$work/sar_tb.vvp" \
 }
 
 # CASES
-# Every five-vote case of the logic list that is expected to pass.
+# Every seven-vote case of the logic list that is expected to pass.
 while read -r name expect bench arguments; do
-  [ "$bench" = sar_v5 ] && [ "$expect" = pass ] || continue
+  [ "$bench" = sar_v7 ] && [ "$expect" = pass ] || continue
   read -ra argv <<< "$arguments"
   log=$work/$name.log
   if vvp -n "$work/sar_tb.vvp" +name="$name" "${argv[@]}" > "$log" 2>&1 && grep -q "^PASS $name\$" "$log"; then
@@ -52,7 +52,7 @@ grep -q '^PASS' "$work/result.txt" || status=1
 grep -q '^FAIL' "$work/result.txt" && status=1
 
 # ACTIVITY
-if ! vvp -n "$work/sar_tb.vvp" +name=activity +offset=37.3 +done_period=44 +vcd="$work/calibration.vcd" \
+if ! vvp -n "$work/sar_tb.vvp" +name=activity +offset=37.3 +done_period=58 +vcd="$work/calibration.vcd" \
   > "$work/activity.log" 2>&1 || ! grep -q 'gatesim_shell.sv.*\$finish' "$work/activity.log"; then
   echo "error: the activity run did not reach done, see $work/activity.log" >&2
   rm -f "$work/calibration.vcd"

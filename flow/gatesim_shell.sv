@@ -1,7 +1,7 @@
 // Routed quell_sar under the RTL's name and parameter, for the logic bench.
 
 module quell_sar #(
-  parameter int VOTES = 5
+  parameter int VOTES = 7
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -13,7 +13,7 @@ module quell_sar #(
 );
 
   initial begin
-    if (VOTES != 5) $fatal(1, "the routed netlist was built for VOTES = 5, not %0d", VOTES);
+    if (VOTES != 7) $fatal(1, "the routed netlist was built for VOTES = 7, not %0d", VOTES);
   end
 
   quell_sar_routed routed (

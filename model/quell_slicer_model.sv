@@ -50,7 +50,7 @@ module quell_slicer_model #(
   parameter real NOISE = 0.0,               // A rms at the input, per comparison
   parameter int  SEED  = 1,
 
-  parameter int VOTES = 5
+  parameter int VOTES = 7
 ) (
   input  real        iin,    // A sunk by the detector
   input  real        iref,   // A sourced into the reference pin

@@ -1,7 +1,7 @@
 // Trim controller of the quell slicer, clocked on the falling edge of start.
 
 module quell_sar #(
-  parameter int VOTES = 5  // comparisons per decision, odd, 1 to 7
+  parameter int VOTES = 7  // comparisons per decision, odd, 1 to 7
 ) (
   input  logic       clk,
   input  logic       rst_n,

@@ -92,8 +92,8 @@ with tempfile.TemporaryDirectory() as folder:
     check("quiet corner keeps the margin with one vote", chosen == 1, str(chosen))
     check("quiet corner offsets", "| quiet | 0.01 | 2 | 5 | 0 of 8 | -0.50 | 0.50 |" in text, text)
     raises("loud corner", records.noise, CASES / "noise", output, {"quiet": 0.01, "loud": 30.0})
-    check("loud corner written", "No vote count keeps it at every corner, and the controller keeps its 5 votes."
-          in output.read_text(), output.read_text())
+    check("loud corner written", "No vote count keeps it at every corner, and the controller keeps its "
+          f"{records.controller_votes()} votes." in output.read_text(), output.read_text())
     raises("missing corner", records.noise, CASES / "noise", output, {"no_such_corner": 2.0})
 
 if failures:

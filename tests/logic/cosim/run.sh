@@ -45,7 +45,7 @@ trim5_end 1.8
 trim0_end 1.8
 half_end 1.8
 cal_end 0
-done_periods 44
+done_periods 58
 TABLE
 
 echo "cosim_failures = $failures"

@@ -48,17 +48,21 @@ make test       # own tests, then signoff run on every configuration in signoff/
 | Signal | Direction | Level | Description |
 |---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V | one supply for the analog blocks and the controller |
-| iin | input | vdd minus one PMOS VGS | the detector sinks its current from this pin. Its output capacitance must lie between 200 and 450 fF (Crep is 300 fF), over which the threshold after trim stays within 1.8 nA of its value at 300 fF; from 0 to 600 fF it moves by up to 6.2 nA (`make calib-cdet`, extracted core, no mismatch). The current must be stable 0.5 us before start rises |
+| iin | input | vdd minus one PMOS VGS | the detector sinks its current from this pin, with 200 to 450 fF of output capacitance; a step across the threshold needs 0.8 to 1.1 us of setup before start rises |
 | iref | input | one NMOS VGS plus a cascode | the reference current is sourced into this pin, 0.6 to 1.6 uA |
 | start | input | CMOS | 400 kHz, 50 % duty; low is reset, high is compare |
-| rst_n | input | CMOS | low runs untrimmed and clears the code; rising starts a calibration. It must stay low until iref has been present for 50 us, because the gate line of Md (about 30 pF) slews for up to 52 us at 0.6 uA |
+| rst_n | input | CMOS | low runs untrimmed and clears the code; rising starts a calibration, at least 80 us after iref is present |
 | out | output | CMOS | 1 when iin is above the threshold, valid from 500 ns after start rises to the next rise |
 | done | output | CMOS | calibration finished and code held |
 | trim[6:0] | output | CMOS | sign (bit 6) and magnitude, for test |
 
+The rules for these ports, with the runs behind them, are in the datasheet (doc/datasheet.md, Ports and Power-up).
+
 ## Calibration
 
-The controller works on the falling edges of start. Two periods synchronise the release of rst_n, four settle with the calibration changeover closed, then the sign and the six magnitude bits are decided MSB first. Each decision is the majority of five comparisons, because the sampled reset noise can flip a single comparison near the threshold. The final code and the half-LSB cell are then applied, the input is released, and done rises in period 44 (the limit is 80).
+The controller works on the falling edges of start. Two periods synchronise the release of rst_n, four settle with the calibration changeover closed, then the sign and the six magnitude bits are decided MSB first. Each decision is the majority of seven comparisons, because the sampled reset noise can flip a single comparison near the threshold. The final code and the half-LSB cell are then applied, the input is released, and done rises in period 58 (the limit is 80).
+
+The number of votes comes from a model record of the calibration with each corner's measured comparator noise on every comparison (`make noise-votes`, doc/results/noise_votes.md, 5000 drawn parameter sets a corner from model-bench runs on the extracted core). We fixed the margin first, a 99.9 % point of the offset after calibration within 8 nA at every corner, so that a third of the specification's 12 nA is left for what the model does not hold. Seven votes are the fewest that keep it (6.75, 7.75 and 8.00 nA at tt, ss_cold and ff_hot). Five left 8.75 nA at ff_hot, and the noiseless calibration alone reaches 6.00 to 7.75 nA.
 
 ## Results
 

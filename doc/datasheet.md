@@ -49,9 +49,31 @@ Every figure below names the run that made it and the netlist that it simulated.
 
 The ports must be used by these rules:
 
-- rst_n must stay low until iref has been present for 50 us, because the gate line of Md (about 30 pF) slews for up to 52 us at 0.6 uA.
-- The detector's output capacitance on iin must lie between 200 and 450 fF (Crep is 300 fF). Over that range the threshold after trim stays within 1.8 nA of its value at 300 fF. From 0 to 600 fF it moves by up to 6.2 nA (`make calib-cdet`, extracted, no mismatch).
-- iin must be stable 0.5 us before start rises.
+- rst_n must stay low until iref has been present for 80 us. The gate line of Md holds 17.1 pF (an AC run at the operating point, doc/results/settling_attempts.md), and at 0.6 uA it settles to 0.1 % only 56.6 us after iref starts at the slowest crossing of process, supply and temperature (sf, 1.62 V, 70 C). The wait covers that without the controller's settling periods (`make powerup-order`, extracted).
+- The detector's output capacitance on iin must lie between 200 and 450 fF (Crep is 300 fF). Over that range the threshold after trim stays within 2.0 nA of its value at 300 fF. From 0 to 600 fF it moves by up to 7.3 nA, both at ff_hot (`make calib-cdet`, extracted, no mismatch).
+- iin must reach its new level by the setup time below before start rises. At 400 kHz a step from 0 uA must therefore come within 0.15 us after start falls.
+
+| Input step | Setup time |
+|---|---|
+| 0 uA to iref + 8 nA | 1.1 us |
+| 0.3 uA to iref + 8 nA | 0.9 us |
+| 2 uA to iref - 8 nA | 0.8 us |
+| steps that stay on one side of iref | 0.6 us or less |
+
+The setup times are the worst of tt, ss_cold and ff_hot at iref 1 uA and 400 kHz, on the first core layout (`make input-setup`, doc/results/input_setup.md, extracted). Steps made 0.6 us ahead that cross the threshold were decided wrong at all three corners. Setup at 1 MHz and at 0.6 and 1.6 uA was not recorded.
+
+## Power-up
+
+iref must come first, then rst_n, and done follows 58 periods later. A decision is valid from 500 ns after the start rise that follows done.
+
+| Event | 400 kHz | 1 MHz |
+|---|---|---|
+| iref present | 0 | 0 |
+| rst_n rises, earliest | 80 us | 80 us |
+| done rises (58 periods after rst_n) | by 225 us | by 138 us |
+| first valid out | by 226.75 us | by 139 us |
+
+`make powerup-order` switched iref (0.6 uA) on 80 us before rst_n rose at sf_low_hot and sf_high_hot, the two crossings at which the gate line settled last, at 400 kHz and at 1 MHz (doc/results/powerup.md, first core layout, extracted). Every run ended on the same code as its twin with iref present from the operating point, and the gate line was within 0.001 mV of its final level at release. At sf_low_hot and 1 MHz both twins then decided iref + 8 nA wrong after two periods at iref - 8 nA. The comparator held its low decision for 14 periods in a rerun of that deck, and the cause is not known (`ports-1mhz-hold` on the pending list). The 1 MHz rate is a stretch aim. The record with rst_n released 50 us before iref arrives (`make iref-first`, doc/results/iref_late.md) ends at a full-scale wrong code with done high.
 
 ## Operating conditions and corners
 
@@ -85,11 +107,12 @@ Typ is the figure at tt, and min and max span the three corners. Where a row has
 | Calibration time, rst_n rising to done | 400 kHz | 44 | 44 | 44 | periods | CI run, calib | extracted |
 | Wrong decisions at iref plus and minus 8 nA | iref 0.6, 1.0 and 1.6 uA, no mismatch | 0 | 0 | 0 | | CI run, decide | extracted |
 | Bit errors slicing an on-off-keyed input | no mismatch | 0 | 0 | 0 | | CI run, slice | extracted |
-| Decision time, start rising to out at half supply | 1 nA overdrive, no mismatch | 74.4 | 87.3 | 91.1 | ns | `make decision-overdrive` | extracted |
-| Supply current after calibration, analog blocks and interface cells | 400 kHz, iref 1 uA, no mismatch | 5.09 | 5.16 | 5.30 | uA | `make supply-rate` | extracted |
+| Decision time, start rising to out at half supply | 1 nA overdrive, no mismatch | 74.4 | 87.3 | 90.1 | ns | `make decision-overdrive` | extracted |
+| Decision time at the worst crossing (sf, 1.62 V, 70 C) | 1 nA overdrive, no mismatch | | | 99.3 | ns | `make crossings` | extracted |
+| Supply current after calibration, analog blocks and interface cells, without the controller | 400 kHz, iref 1 uA, no mismatch | 5.10 | 5.16 | 5.35 | uA | `make supply-rate` | extracted |
 | Supply current of the controller after done | 400 kHz, typical Liberty | | 0.30 | | uA | `make flow-power` | routed layout |
-| Input-referred noise, S-curve estimate | iref 1 uA, 400 kHz, no mismatch | 2.24 | 2.42 | 2.42 | nA rms | `make scurve` | extracted |
-| Input-referred noise, .noise estimate | iref 1 uA, no mismatch | 2.77 | 2.77 | 3.26 | nA rms | `make noise-records` | extracted |
+| Input-referred noise, S-curve estimate | iref 1 uA, 400 kHz, no mismatch | 2.23 | 2.26 | 2.46 | nA rms | `make scurve` | extracted |
+| Input-referred noise, .noise estimate | iref 1 uA, no mismatch | 2.79 | 2.79 | 3.27 | nA rms | `make noise-records` | extracted |
 | Core area, bounding box | quell_core only | | 1044 | | um2 | CI run, quell_core lvs | layout |
 | Model threshold less the transistors' threshold after calibration | iref 1 uA, 5 samples a corner | -0.57 | | 0.84 | nA | CI run, model | extracted and model |
 | Failures of the controller's bench around the model | 42 cases | | 0 | | | CI run, logic | logic |
@@ -109,12 +132,23 @@ The controller, quell_sar, works on the falling edges of start. While rst_n is l
 | 1 and 2 | 0 | release of rst_n synchronised |
 | 3 | 1 | changeover closed, input tied to Mr2 |
 | 4 to 7 | 1 | settling |
-| 8 to 12 | 1 | sign, decided at code +0 |
-| 13 to 42 | 1 | magnitude bits 5 to 0, MSB first, five edges each |
-| 42 | 1 to 0 | last bit decided, final code and half-LSB cell applied, input released |
-| 43 and 44 | 0 | done rises on edge 44, code held until rst_n falls |
+| 8 to 14 | 1 | sign, decided at code +0 |
+| 15 to 56 | 1 | magnitude bits 5 to 0, MSB first, seven edges each |
+| 56 | 1 to 0 | last bit decided, final code and half-LSB cell applied, input released |
+| 57 and 58 | 0 | done rises on edge 58, code held until rst_n falls |
 
-Each decision is the majority of five comparisons, because the sampled reset noise can flip a single comparison near the threshold. A trial bit is kept while the comparator still decides as it did at code +0. The search alone truncates, so the half-LSB cell on the sign's side centres the residual within half an LSB. Done rises in period 44 at every corner against the specification's limit of 80 (CI run, calib, extracted). A new pulse on rst_n clears the code and calibrates again.
+Each decision is the majority of seven comparisons, because the sampled reset noise can flip a single comparison near the threshold. Seven is the fewest that keeps the offset's 99.9 % point within 8 nA in a model record with the comparator's measured noise on every comparison (see Noise). A trial bit is kept while the comparator still decides as it did at code +0. The search alone truncates, so the half-LSB cell on the sign's side centres the residual within half an LSB. Done rises in period 58 at every corner against the specification's limit of 80 (CI run, calib, extracted). A new pulse on rst_n clears the code and calibrates again.
+
+The calibration trims the offset at its own temperature and supply. Held afterwards, the threshold moves as below over 20 mismatch samples at tt, calibrated at 27 C and 1.8 V (`make drift`, doc/results/drift.md, first core layout, extracted). The temperature part follows the trim code, because the code's current and the offset that it cancels drift differently.
+
+| Held at | Change at code 0 (nA) | Slope (nA per LSB of code) | Range over the samples (nA) |
+|---|---|---|---|
+| 0 C, 1.8 V | -1.00 | -0.249 | -3.50 to 1.84 |
+| 70 C, 1.8 V | 1.38 | 0.337 | -2.09 to 4.73 |
+| 27 C, 1.62 V | 0.59 | -0.062 | -0.50 to 2.07 |
+| 27 C, 1.98 V | -1.61 | 0.081 | -2.67 to -0.71 |
+
+The largest held threshold was 5.1 nA from iref. Drift at the other corners and with temperature and supply changed together was not recorded.
 
 ## Noise
 
@@ -125,11 +159,26 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 | Corner | S-curve sigma (nA) | .noise, in_rms (nA) | .noise, kT/C (nA) | .noise, total (nA) |
 |---|---|---|---|---|
-| tt | 2.42 ± 0.09 | 2.77 | 1.41 | 3.11 |
-| ss_cold | 2.25 ± 0.08 | 2.77 | 1.31 | 3.07 |
-| ff_hot | 2.24 ± 0.09 | 3.26 | 1.66 | 3.66 |
+| tt | 2.26 ± 0.10 | 2.79 | 1.39 | 3.12 |
+| ss_cold | 2.46 ± 0.09 | 2.79 | 1.30 | 3.08 |
+| ff_hot | 2.23 ± 0.09 | 3.27 | 1.64 | 3.66 |
 
-The S-curve sigma is above the aim of 2 nA at every corner. With five votes a decision the noise term of the offset budget is 3.9 nA, and the linear sum of the budget is 15.1 nA against the specification's 12 nA. The offset after trim in the key parameters comes from noiseless transients, so it does not contain this term.
+The S-curve sigma is above the aim of 2 nA at every corner. The offset after trim in the key parameters comes from noiseless transients, so it does not contain this noise. Its linear budget (doc/budget.rst) carries 3.4 nA of noise with seven votes and sums to 14.75 nA against the specification's 12 nA, although the worst cases of its terms do not coincide.
+
+The calibration itself was run with this noise in the model (`make noise-votes`, doc/results/noise_votes.md). Each corner's block statistics come from four model-bench runs on the extracted core, and 5000 parameter sets drawn from them calibrate with the corner's S-curve sigma on every comparison. With seven votes a decision the 99.9 % point of the offset after calibration is 6.75, 7.75 and 8.00 nA at tt, ss_cold and ff_hot, and no calibration ended beyond 12 nA.
+
+The noiseless rows do not show wrong decisions in use. The chance that one comparison at iref plus or minus the overdrive is decided wrong follows from the same sigma and the recorded offsets (model, seven votes, doc/results/noise_votes.md). The mean is over both input signs and the 5000 offsets. The last column puts the threshold at the 99.9 % point, on the input's side.
+
+| Overdrive (nA) | tt, no offset | tt, mean | ss_cold, mean | ff_hot, mean | Worst corner at the 99.9 % offset |
+|---|---|---|---|---|---|
+| 1 | 3.3e-01 | 3.8e-01 | 3.8e-01 | 3.9e-01 | 1.0 |
+| 2 | 1.9e-01 | 2.7e-01 | 2.8e-01 | 2.9e-01 | 1.0 |
+| 4 | 3.8e-02 | 1.1e-01 | 1.2e-01 | 1.3e-01 | 9.6e-01 |
+| 8 | 2.0e-04 | 5.9e-03 | 9.3e-03 | 1.1e-02 | 5.0e-01 |
+| 12 | 5.5e-08 | 6.4e-05 | 1.9e-04 | 2.2e-04 | 4.2e-02 |
+| 16 | 7.2e-13 | 8.6e-08 | 7.4e-07 | 5.4e-07 | 4.0e-04 |
+
+At 8 nA, the overdrive of the decide row, a chip whose threshold lies at the 99.9 % point decides one comparison in two wrong, and the mean chip about one in a hundred.
 
 ## Decision time against overdrive
 
@@ -137,16 +186,16 @@ The decision bench finds the untrimmed threshold of quell_core with quell_outlat
 
 | Overdrive (nA) | tt (ns) | ss_cold (ns) | ff_hot (ns) |
 |---|---|---|---|
-| 0.5 | 95.3 | 99.1 | 82.4 |
-| 1 | 87.3 | 91.1 | 74.4 |
-| 2 | 79.3 | 83.1 | 67.4 |
+| 0.5 | 96.3 | 98.1 | 82.4 |
+| 1 | 87.3 | 90.1 | 74.4 |
+| 2 | 79.3 | 82.1 | 67.4 |
 | 4 | 71.3 | 75.1 | 60.4 |
-| 8 | 63.3 | 68.1 | 54.4 |
+| 8 | 63.3 | 67.1 | 53.4 |
 | 16 | 55.3 | 60.1 | 47.4 |
-| 32 | 48.3 | 53.1 | 40.4 |
-| 64 | 40.3 | 46.1 | 34.4 |
+| 32 | 47.3 | 53.1 | 40.4 |
+| 64 | 40.2 | 46.1 | 34.4 |
 
-Each doubling of the overdrive takes 6 to 8 ns off the decision time, as expected of a regenerative latch. Even at 0.5 nA the decision comes within 100 ns, well inside the 500 ns after which out is specified valid.
+Each doubling of the overdrive takes 6 to 9 ns off the decision time, as expected of a regenerative latch. Even at 0.5 nA the decision comes within 100 ns, well inside the 500 ns after which out is specified valid.
 
 ![Decision time against overdrive](plots/decision_overdrive.png)
 
@@ -156,12 +205,12 @@ The supply current is the mean of i(vdd) over eight start periods after done, fo
 
 | Start rate (kHz) | tt (uA) | ss_cold (uA) | ff_hot (uA) |
 |---|---|---|---|
-| 100 | 4.94 | 4.91 | 5.01 |
-| 200 | 5.01 | 4.97 | 5.11 |
-| 400 | 5.16 | 5.09 | 5.30 |
-| 1000 | 5.58 | 5.45 | 5.83 |
+| 100 | 4.94 | 4.91 | 5.04 |
+| 200 | 5.01 | 4.97 | 5.14 |
+| 400 | 5.16 | 5.10 | 5.35 |
+| 1000 | 5.56 | 5.46 | 5.85 |
 
-From 100 kHz to 1 MHz the current rises by 0.54 to 0.82 uA.
+From 100 kHz to 1 MHz the current rises by 0.55 to 0.81 uA.
 
 The controller's share comes from OpenSTA's power report on the routed controller with its extracted parasitics, at the typical Liberty corner and 400 kHz (`make flow-power`). Once done is set it draws 0.30 uA, most of it in the clock pins of its flip-flops, and 0.42 uA while it calibrates. With it the whole slicer draws about 5.46 uA at tt and 400 kHz, against the specification's limit of 16 uA. The report was made at 400 kHz only, so the other rates carry no controller share.
 
@@ -169,7 +218,7 @@ The controller's share comes from OpenSTA's power report on the routed controlle
 
 ## Area and layout
 
-quell_core is drawn in Magic. Its bounding box is 51.2 um by 20.4 um (1044 um2). It passed Magic's full DRC, the kit's KLayout deck and LVS with netgen in the CI run. Both mirror diodes sit on the axis of the mirror array, and the two outputs of each mirror lie on a diagonal about its centre. The latch, the start switches and the reset switches are placed as mirror images about the vertical axis. The controller, placed and routed with sky130_fd_sc_hd, takes a die of 69.1 um by 69.1 um (4777 um2) with 1544 um2 of cells (`make flow-power`). quell_outlatch, quell_refbias, quell_trimdac and quell_calsw have no layout yet, so the area of the whole slicer is not known.
+quell_core is drawn in Magic (doc/layout.rst). Its bounding box is 87.2 um by 15.3 um (1334 um2). Each mirror lies in its own half of one row, with its two outputs one column either side of its own diode, a dummy at each end of the row and every unit at the same distance from the well edges, so a linear gradient leaves each mirror's ratio unchanged. The latch, the start switches and the reset switches are placed as mirror images about the vertical axis. vin and vref couple to each supply, to start, and to in and ref together within 0.017 fF of each other (`make core-balance`), and the extracted threshold without mismatch lies 0.50 nA from the schematic's at tt, ss_cold and ff_hot (`make core-threshold`). The threshold moves about 20 nA for each fF of imbalance on vin or vref and 80 nA for each fF between start and vref (`make core-coupling`), so every block that touches vin and vref must keep their loads equal within 0.02 fF. The controller, placed and routed with sky130_fd_sc_hd, takes a die of 69.1 um by 69.1 um (4777 um2) with 1544 um2 of cells (`make flow-power`). quell_outlatch, quell_refbias, quell_trimdac and quell_calsw have no layout yet, so the area of the whole slicer is not known.
 
 ![Layout of quell_core](quell_core_layout.png)
 
@@ -181,8 +230,10 @@ model/quell_slicer_model.sv is a real-number SystemVerilog model of the slicer f
 
 The comparator compares the currents at its two ports. With the trim code (sign s, magnitude bits b5 to b0, half cell h) the port currents are
 
-- I_in = (cal ? G_copy Iref : Iin + I_leak) + s (sum of b_k g_in,k + h g_in,h) Iref
-- I_ref = G_ref Iref + (1 - s) (sum of b_k g_ref,k + h g_ref,h) Iref
+- I_in = (cal ? G_copy I_bias : Iin + I_leak) + s (sum of b_k g_in,k + h g_in,h) I_bias
+- I_ref = G_ref I_bias + (1 - s) (sum of b_k g_ref,k + h g_ref,h) I_bias
+
+The mirrors and the DAC carry I_bias, the current that the gate line of Md has reached. After Iref steps up from nothing, I_bias stays at zero until the pin has delivered Q_dead, then settles on Iref with the time constant Q_bias / Iref. A model that starts with Iref present starts settled.
 
 Each diode node follows its port current with one time constant, I_seen(t) = I + (I_seen(t0) - I) exp(-(t - t0)/tau_node). At each rising edge of start the model takes
 
@@ -190,13 +241,13 @@ Each diode node follows its port current with one time constant, I_seen(t) = I +
 
 and sets out to D > 0 after t_d = t_1nA - tau_reg ln(|D| / 1 nA), unless start falls first, in which case out keeps its value. In use (cal low) the threshold in terms of the detector current is therefore
 
-- Iin,threshold = (1 + e_mirror) I_ref + I_os - I_leak - s (sum of b_k g_in,k + h g_in,h) Iref
+- Iin,threshold = (1 + e_mirror) I_ref + I_os - I_leak - s (sum of b_k g_in,k + h g_in,h) I_bias
 
 The supply current is idd = Iin + G_static Iref + Q_decision f_start + I_controller f_start / 400 kHz, with f_start taken from the last start period.
 
 ### Parameters
 
-The model bench (`scripts/model_bench.py`, the command bench `model`) measures every parameter but the controller's current in two block runs of the whole slicer at the corner and seed of the run, bench/model_blocks.sp for the currents and thresholds and bench/model_delay.sp for the delay. A bench sequencer in d_cosim takes the place of the controller, and zero-volt meters sit on the core's two ports and the DAC's two outputs. The means and sigmas below are over the 20 runs of `make model-records` at tt (extracted core).
+The model bench (`scripts/model_bench.py`, the command bench `model`) measures every parameter but the controller's current in three block runs at the corner and seed of the run: bench/model_blocks.sp for the currents and thresholds and bench/model_delay.sp for the delay, both of the whole slicer, and bench/model_bias.sp, which steps iref from nothing with start held low. A bench sequencer in d_cosim takes the place of the controller, and zero-volt meters sit on the core's two ports and the DAC's two outputs. The means and sigmas below are over the 20 runs of `make model-records` at tt (extracted core).
 
 | Parameter | Symbol | Measured from | Mean | Sigma |
 |---|---|---|---|---|
@@ -213,21 +264,26 @@ The model bench (`scripts/model_bench.py`, the command bench `model`) measures e
 | REGENERATION_TAU | tau_reg | the same two steps | 11.5 ns | 1.4 ns |
 | STATIC_GAIN | G_static | supply current late in start low, less Iin, over iref | 2.848 | 0.010 |
 | DECISION_CHARGE | Q_decision | supply current over a period less the static part, over f_start | 3.19 pC | 0.04 pC |
+| BIAS_DEAD_CHARGE | Q_dead | charge delivered by iref when the input port reaches 1 % of its final current (bench/model_bias.sp) | 14.6 pC at tt | |
+| BIAS_CHARGE | Q_bias | the same run, from the 1 % and 0.1 % points | 3.51 pC at tt | |
 | CONTROLLER_CURRENT | I_controller | the flow's power report after done (`make flow-power`) | 0.30 uA | |
 
 The threshold searches read the delivered iin, and the port currents come from settled windows, because the port meters also carry the latch's kickback whenever a decision differs from the one before. The delay comes from a short run of its own with 1 ns steps, because the 25 ns steps of the block run shorten the regeneration by a third (doc/failures.rst, "Decision time and the time step"). It is measured at 4 nA, not 1 nA, because after a low decision the threshold can sit up to about 1 nA above the one that a bisection finds. For design, the decision bench's figures above remain the reference.
 
 ### Agreement
 
-The same model bench then runs the calib deck on the transistors at the same corner and seed, runs the model through its own calibration with quell_sar and the calib bench's trimmed search (bench/model_tb.sv, Icarus), and prints the model's threshold less the transistors' (threshold_error_na). Both runs search the untrimmed threshold first, and the two agree within 1 nA in every sample, where another mismatch draw would move it by tens of nA, so the parameter runs and the transistor run see the same draw. When the model's calibration came within 1 nA of a code boundary and the transistors ended one LSB away, the model is judged at the transistors' code (doc/failures.rst, "Calibrations that end one LSB apart").
+The same model bench runs the calib deck on the transistors at the same corner and seed, with every comparison printed. The model then replays the transistors' controller outputs period by period (bench/model_tb.sv, Icarus) and gives two figures.
 
-| Corner | Samples | threshold_error_na | Same code | Judged at the transistors' code | Largest raw-threshold difference between the runs |
-|---|---|---|---|---|---|
-| tt | 5 | -0.07 to 0.63 nA | 5 | 0 | 0.29 nA |
-| ss_cold | 5 | -0.57 to 0.43 nA | 4 | 1 | 0.76 nA |
-| ff_hot | 5 | 0.35 to 0.84 nA | 5 | 0 | 0.23 nA |
+- threshold_error_na is the model's threshold at the transistors' final code, found by the calib bench's trimmed search, less the transistors' threshold (row model_threshold, the specification's 3 nA).
+- calibration_error_na is the largest margin of a comparison with cal high that the model decides otherwise than the transistors, and 0 when every decision agrees (our own rows model_calibration and model_calibration_ff_hot, at most 3 nA). With cal high the search current never reaches the comparator, so this path cannot be searched.
 
-These come from the CI run (model bench, extracted core, model_threshold met against the specification's 3 nA). The 20 runs of `make model-records` at tt gave -0.84 to 0.63 nA, with the same code in 19 of them and the other judged at the transistors' code. With the planted fault replica_cap_on_dummy (Crep on the dummy node, so calibration sees 300 fF less on `in` than use), the same row in the CI run gave -3.86 to 9.05 nA, three of 15 runs outside the limit.
+Both runs search the untrimmed threshold first, and the bench stops if the two differ by more than 1 nA, where another mismatch draw would move it by tens of nA, so the parameter runs and the transistor run see the same draw.
+
+@@AGREEMENT@@
+
+With the planted fault replica_cap_on_dummy (Crep on the dummy node, so calibration sees 300 fF less on `in` than use), the run without mismatch at ff_hot gave calibration_error_na = 7.27 nA: the transistors decided 0 on all nine comparisons at code +0 where the model decides 1 with 7.27 nA to spare. At tt the same fault changed no decision in two samples, because the detector's capacitance moves the calibration least there. threshold_error_na cannot see this fault, since it compares at the transistors' own code.
+
+The model's bias settling was compared with the transistors with rst_n released 50 us before iref arrives (`make model-iref-late`, doc/results/model_iref_late.md, first core layout). At tt and ff_hot both end at code +56 with every comparison alike. At ss_cold the transistors end at +56 and the model at -56: while the bias is zero the model decides by its own latch offset, measured at 1 uA, and the transistors decide otherwise. Both are full-scale wrong, as the port rule predicts.
 
 ### Records from the model
 
