@@ -304,5 +304,8 @@ records made for the repairs.
        whole-circuit bench solves with KLU, with figures unchanged. calib
        holds each trimmed level one period at 400 kHz and skips the untrimmed
        search at 1 MHz, where no row reads it. The model bench's runs stop
-       where their measurements end.
-     - .ci/run prints its wall time and each bench's run times.
+       where their measurements end, and the replica fault runs once. The
+       seven votes of case 25 then added 14 periods to every calibration, and
+       .ci/run took 2,889 s on a clean clone of commit eb8eae7, still over
+       the aim.
+     - .ci/run prints its wall time and each bench's run times (README, CI).

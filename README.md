@@ -66,69 +66,84 @@ The number of votes comes from a model record of the calibration with each corne
 
 ## Results
 
-The core (quell_core) is drawn in Magic. Every slicer row below simulates its extracted netlist (capacitance only), with the other blocks from their schematics; `extracted` in the table means that. The figures come from the CI run of `.ci/run` on a clean clone of commit d78e126, which ran `signoff run` on both configurations with 20 mismatch samples where a row has them, at the default seed. Sampled rows give the range over the samples.
+The core (quell_core) is drawn in Magic. Every slicer row below simulates its extracted netlist (capacitance only), with the other blocks from their schematics; `extracted` in the table means that. signoff's table marks these rows "met on the schematic" for that reason. The figures come from the run of `.ci/run` on a clean clone of commit eb8eae7, which ran `signoff run` on both configurations with 20 mismatch samples where a row has them, at the default seed. Sampled rows give the range over the samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| offset_trim | -12 to 12 nA | -3.37 to 2.35 | -3.69 to 2.33 | -3.82 to 3.40 | calib | extracted |
-| trim_headroom | at most 62 LSB | 9 | 12 | 9 | calib | extracted |
-| offset_raw_sigma | at most 50 nA | 19.3 | 22.1 | 16.8 | calib | extracted |
-| offset_raw (no limit) | | -38.5 to 37.5 | -41.8 to 46.7 | -37.7 to 29.1 | calib | extracted |
-| offset_trim_1mhz (stretch) | -12 to 12 nA | -1.62 to 4.02 | -3.64 to 4.06 | -1.58 to 2.13 | calib at fstart 1 MHz | extracted |
-| cal_periods | at most 80 | 44 | 44 | 44 | calib | extracted |
+| offset_trim | -12 to 12 nA | -2.12 to 4.64 | -2.45 to 3.09 | -2.62 to 3.40 | calib | extracted |
+| trim_headroom | at most 62 LSB | 7 | 7 | 7 | calib | extracted |
+| offset_raw_sigma | at most 50 nA | 16.0 | 18.5 | 14.1 | calib | extracted |
+| offset_raw (no limit) | | -26.5 to 24.1 | -28.1 to 31.0 | -28.0 to 15.1 | calib | extracted |
+| offset_trim_1mhz (stretch) | -12 to 12 nA | -1.71 to 2.12 | -3.71 to 2.08 | -1.58 to 4.15 | calib at fstart 1 MHz | extracted |
+| cal_periods | at most 80 | 58 | 58 | 58 | calib | extracted |
 | decide_8na, iref 0.6, 1 and 1.6 uA | 0 wrong | 0 | 0 | 0 | decide | extracted |
-| decision_time, slicer configuration | at most 500 ns | | 91.1 ns | | decision | extracted |
-| decision_time, quell_core configuration | at most 500 ns | | 91.0 ns | | decision | extracted |
+| decision_time, slicer configuration | at most 500 ns | | 90.1 ns | | decision | extracted |
+| decision_time, quell_core configuration | at most 500 ns | | 90.0 ns | | decision | extracted |
 | main_function_tt | 0 bit errors | 0 | | | slice | extracted |
 | main_function | 0 bit errors | 0 | 0 | 0 | slice | extracted |
-| supply_current | at most 16 uA | 5.16 uA | | | power | extracted |
+| supply_current, without the controller | at most 16 uA | 5.16 uA | | | power | extracted |
 | reset_test, Icarus, no corner | 0 unknown outputs | 0 | | | reset | logic |
-| noise (stretch, estimate from .noise) | | 2.77 nA rms | | | noise | extracted |
-| area (stretch) | | 1044 um2 | | | quell_core lvs | layout |
-| model_threshold, 5 samples a corner | -3 to 3 nA | -0.07 to 0.63 | -0.57 to 0.43 | 0.35 to 0.84 | model | extracted and model |
+| noise (stretch, estimate from .noise) | | 2.79 nA rms | | | noise | extracted |
+| area (stretch) | | 1334 um2 | | | quell_core lvs | layout |
+| model_threshold, 5 samples a corner | -3 to 3 nA | 0.14 to 0.62 | 0.15 to 0.41 | 0.31 to 0.87 | model | extracted and model |
+| model_calibration (own row), 5 samples a corner | at most 3 nA | 0 to 0.36 | 0 | 0 to 1.46 | model | extracted and model |
+| model_calibration_ff_hot (own row), no mismatch | at most 3 nA | | | 0 | model | extracted and model |
 | logic_bench, Icarus, no corner | 0 failures | 0 (42 cases) | | | logic | logic around the model |
 | flow_violations | 0 | 0 | | | flow | routed layout |
-| flow_slack_slow, 5 % derate, 400 kHz | at least 0 ns | 0.777 ns | | | flow | routed layout |
-| flow_slack_fast, 5 % derate, 400 kHz | at least 0 ns | 0.251 ns | | | flow | routed layout |
+| flow_slack_slow, 5 % derate, 400 kHz | at least 0 ns | 0.810 ns | | | flow | routed layout |
+| flow_slack_fast, 5 % derate, 400 kHz | at least 0 ns | 0.259 ns | | | flow | routed layout |
 
-quell_core's own configuration passed drc (Magic's full rules and the kit's KLayout deck), lvs and pex, and ended in SIGNOFF PASS. Its faults `mirror_gate_jog_missing` (a layout slip) and `reference_mirror_unit_missing` (the same unit left out of the schematic) were caught by lvs. In the slicer configuration `dac_sign_gates_swapped` was caught by main_function_tt, `keep_rule_inverted_for_sign_one` by logic_bench (27 of 42 cases failed), and `replica_cap_on_dummy` by model_threshold (-3.86 to 9.05 nA, three of 15 runs outside). `reference_mirror_unit_missing` is a listed miss in the slicer configuration, because no slicer bench simulates the core's schematic. The slicer configuration ended in SIGNOFF OPEN, with only that listed miss failing.
+The supply current is that of the analog blocks and the interface cells. The controller runs in d_cosim and draws nothing there. Its own share after done is 0.30 uA in OpenSTA's power report of the routed controller at 400 kHz (`make flow-power`, made with five votes), so the whole slicer draws about 5.46 uA at tt.
 
-The model (model/quell_slicer_model.sv) takes its parameters from block runs of the whole slicer at the corner and seed of each model_threshold run, and its threshold after calibration agreed with the transistors' within 0.84 nA. The model, its equations and its records are in doc/datasheet.md. The offset rows come from noiseless transients. The comparator's noise measured by S-curve (`make scurve`, extracted core) is 2.42, 2.25 and 2.24 nA at tt, ss_cold and ff_hot, above the aim of 2 nA, and the offset budget in doc/budget.rst does not close on it (`offset-noise` on the pending list, with three recorded attempts). At the crossings the reference bias settles in up to 56.6 us against the plan's 10 us (`crossings-settling`, with three recorded attempts in doc/results/settling_attempts.md). The .noise estimate at the three corners is in doc/results/noise.md.
+quell_core's own configuration passed drc (Magic's full rules and the kit's KLayout deck), lvs and pex, and ended in SIGNOFF PASS. Its faults `mirror_gate_jog_missing` (a layout slip) and `reference_mirror_unit_missing` (the same unit left out of the schematic) were caught by lvs. In the slicer configuration `dac_sign_gates_swapped` was caught by main_function_tt (6 bit errors), `keep_rule_inverted_for_sign_one` by logic_bench (27 of 42 cases failed), and `replica_cap_on_dummy` by model_calibration_ff_hot (7.27 nA: the transistors decided 0 on all nine comparisons at code +0 that the model decides 1). `reference_mirror_unit_missing` is a listed miss in the slicer configuration, because no slicer bench simulates the core's schematic. The slicer configuration ended in SIGNOFF OPEN, with only that listed miss failing.
 
-Recorded runs outside CI, each in doc/results:
+The model (model/quell_slicer_model.sv), its equations, its parameters and its records are in doc/datasheet.md. The offset rows come from noiseless transients; the noise record in doc/budget.rst (Votes) stands in for a run with noise. At the crossings the reference bias settles in up to 56.6 us against the plan's 10 us (`crossings-settling` on the pending list, with three recorded attempts in doc/results/settling_attempts.md), and the port rule for iref covers it.
+
+## Recorded runs
+
+These take longer than CI allows. Each is a make target that writes its table in doc/results, failures too. "One-row core" is the extracted layout now drawn, "first layout" the two-row array that it replaced.
 
 | Target | What | Netlist |
 |---|---|---|
-| `make calib-cdet` | offset after trim with the detector at 0 to 600 fF, every corner | extracted |
-| `make scurve` | comparator sigma from S-curves, every corner, convergence and groups at tt | extracted |
-| `make noise-records` | .noise estimate at every corner, groups at tt | extracted, groups schematic |
-| `make crossings` | decision, bias and decide at twelve crossings of process, supply and temperature | extracted |
+| `make core-balance`, `make core-threshold`, `make core-coupling` | coupling of vin and vref to the supplies, start, in and ref; the core's threshold without mismatch against the schematic's at every corner; the threshold against added coupling at ss_cold | one-row core, and schematic |
+| `make decision-overdrive`, `make supply-rate` | decision time against overdrive, supply current against start rate, every corner | one-row core |
+| `make crossings` | decision, bias and decide at twelve crossings of process, supply and temperature | one-row core |
+| `make calib-cdet` | offset after trim with the detector at 0 to 600 fF, every corner | one-row core |
+| `make scurve`, `make noise-records` | comparator sigma from S-curves and the .noise estimate, every corner, groups at tt | one-row core (the S-curve convergence runs tt_fine and tt_window were not rerun) |
+| `make noise-votes` | offset after calibration with the measured noise on every comparison, 5000 drawn parameter sets a corner at 1, 3, 5 and 7 votes | one-row core, then model |
+| `make powerup-order`, `make input-setup`, `make drift` | iref 80 us before rst_n at the slowest crossings; input setup time against step size; threshold held after calibration over temperature and supply, 20 samples at tt | first layout, five votes |
+| `make model-iref-late` | model against transistors with rst_n released 50 us before iref | first layout, then model |
+| `make model-records` | 20 model-bench runs at tt, then from the model: threshold against all 128 codes, offset over 1,000 drawn parameter sets, residual against iref | first layout, then model |
 | `make calib-repulse`, `make bias-dc`, `make iref-first` | second rst_n pulse, bias and DAC settling, iref order | schematic, from before the layout |
-| `make supply-rate`, `make decision-overdrive` | supply current against start rate, decision time against overdrive, every corner | extracted |
-| `make model-records` | 20 model-bench runs at tt, then from the model: threshold against all 128 codes, offset after calibration over 1,000 drawn parameter sets, residual against iref | extracted, then model |
-| `make flow`, `make flow-gatesim`, `make flow-power` | the controller's OpenROAD flow alone, its routed netlist against the RTL's bench in Icarus, its power report | routed layout |
+| `make flow`, `make flow-gatesim`, `make flow-power` | the controller's OpenROAD flow alone, its routed netlist against the RTL's bench in Icarus, its power report | routed layout, five votes |
 | `make plots` | the datasheet's plots in doc/plots, from the recorded tables and a CI run's values.csv | |
 
-CPU time of each bench, as user seconds of `signoff sim` with one ngspice thread, measured on one run at the corner shown after the CI run above. The calib figure for all its runs is that run's time times the number of runs, so it is an estimate.
+The records marked "five votes" ran before the controller took seven. Their figures after done do not depend on the number of votes, but their calibrations took 44 periods, not 58.
 
-| Bench | Runs in CI | CPU of one run | CPU in CI |
+## CI
+
+`.ci/run` on a clean clone of commit eb8eae7 took 2,889 s on this machine's 8 cores, against the aim of 30 minutes. The aim of 20 minutes that we set ourselves was missed too. At its end `.ci/run` prints each bench's run times from signoff's run folders (`scripts/bench_times.py`): each run lasts from its first to its last written file, which with one ngspice thread a run and a run a core is close to its CPU time. The model bench runs two ngspice at once.
+
+| Bench | Runs in CI | Sum of run times | Longest run |
 |---|---|---|---|
-| calib at 400 kHz (tt) | 63 | 72 s | about 4,500 s |
-| calib at 1 MHz (tt) | 60 | 65 s | about 3,900 s |
-| decide, three iref (tt) | 9 | 46 s | about 420 s |
-| slice (tt) | 3 | 58 s | about 175 s |
-| power (tt) | 1 | 51 s | 51 s |
-| decision (ss_cold) | 1 in each configuration | 12 s | 24 s |
-| noise (tt) | 1 | 5 s | 5 s |
-| model (block, delay and calib runs, tt) | 15 | about 137 s, from the runs' file times | about 2,050 s |
-| logic, reset (no corner) | 1 each | | a few seconds |
-| flow (no corner) | 1 | | about 85 s wall on 2 cores |
-| faults, main_function_tt | 2 | | |
-| fault, logic_bench | 1 | | seconds |
-| fault, model_threshold | 15 | about 137 s | 1,166 s wall, two runs at a time |
-| quell_core drc, lvs and pex | 1 | | 5 s wall |
+| calib, 400 kHz and 1 MHz | 123 | 14,844 s | 177 s |
+| model | 16 | 4,451 s | 319 s |
+| decide | 9 | 822 s | 97 s |
+| slice | 3 | 329 s | 118 s |
+| flow | 1 | 217 s | 217 s |
+| power | 1 | 130 s | 130 s |
+| decision, both configurations | 2 | 32 s | 19 s |
+| logic, reset, noise | 3 | 14 s | 10 s |
+| slicer faults (four, side by side) | | 130 s wall | |
 
-CI wall time: 2,553 s for `.ci/run` on a clean clone of commit d78e126, with 8 cores and nothing else running, of which `signoff run` took 1,323 s for the slicer's rows and 1,167 s for its faults. The model bench then ran its calibration deck beside its block runs, and `.ci/run` on a clean clone of commit 6676eff took 2,120 s (1,413 s for the slicer's rows, 643 s for its faults) and gave every figure of the table above unchanged. That is still over the 30 minutes that CI aims at. Most of the excess is the fault on model_threshold, which reruns the 15 model-bench runs two at a time.
+The slicer's rows thus hold about 20,800 s of runs, so they take about 2,600 s on 8 cores. The run times were taken under the full load of eight runs at once, which makes each run slower than alone. What we cut without changing a figure beyond its resolution:
+
+- The 400 kHz whole-circuit benches take steps of up to 100 ns (25 ns before), and calib, decide, slice and power solve with KLU. At tt the calib figures and decide's delivered currents did not move by more than 0.003 nA.
+- calib holds each trimmed level one period at 400 kHz (two at 1 MHz, where the diode nodes lag), skips the untrimmed search at 1 MHz, where no row reads it, and stops where its sequencer finishes.
+- The model bench's runs stop where their measurements end, on KLU, and the replica fault is aimed at one run without mismatch at ff_hot instead of 15 runs. The faults took 130 s, against 643 s in the CI run of commit 6676eff.
+- The configurations run side by side.
+
+The controller's seven votes, which the noise record asks for, add 14 periods to every calibration, so calib, decide, slice, power and the model bench each grew by that much. calib cannot get shorter without losing what it measures: 58 periods of calibration, the untrimmed search over +-400 nA and the trimmed one over +-32 nA, both in 0.25 nA steps. Its 123 runs at 400 kHz and 1 MHz are the rows' sample counts.
 
 ## Layout of the repository
 

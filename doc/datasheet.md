@@ -95,33 +95,34 @@ The 1 MHz start rate is a stretch aim. The corners are the specification's.
 
 ## Key parameters
 
-Typ is the figure at tt, and min and max span the three corners. Where a row has mismatch samples (20 a corner, at the default seed), min and max are the extremes over every sample at the three corners and typ is left blank. The CI run keeps only the largest trim magnitude of each corner. "CI run" is the run of `.ci/run` on a clean clone of commit d78e126, which ran `signoff run` on both configurations. The offset rows come from noiseless transients.
+Typ is the figure at tt, and min and max span the three corners. Where a row has mismatch samples (20 a corner, at the default seed), min and max are the extremes over every sample at the three corners and typ is left blank. The CI run keeps only the largest trim magnitude of each corner. "CI run" is the run of `.ci/run` on a clean clone of commit eb8eae7, which ran `signoff run` on both configurations. The offset rows come from noiseless transients.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run | Netlist |
 |---|---|---|---|---|---|---|---|
-| Offset after trim | iref 1 uA, 400 kHz, 20 samples | -3.82 | | 3.40 | nA | CI run, calib | extracted |
-| Offset after trim (stretch) | iref 1 uA, 1 MHz, 20 samples | -3.64 | | 4.06 | nA | CI run, calib | extracted |
-| Offset before trim | iref 1 uA, 20 samples | -41.8 | | 46.7 | nA | CI run, calib | extracted |
-| Offset before trim, sigma | iref 1 uA, 20 samples | 16.8 | 19.3 | 22.1 | nA | CI run, calib | extracted |
-| Trim magnitude at the end of the search | iref 1 uA, 20 samples | | | 12 | LSB | CI run, calib | extracted |
-| Calibration time, rst_n rising to done | 400 kHz | 44 | 44 | 44 | periods | CI run, calib | extracted |
+| Offset after trim | iref 1 uA, 400 kHz, 20 samples | -2.62 | | 4.64 | nA | CI run, calib | extracted |
+| Offset after trim (stretch) | iref 1 uA, 1 MHz, 20 samples | -3.71 | | 4.15 | nA | CI run, calib | extracted |
+| Offset before trim | iref 1 uA, 20 samples | -28.1 | | 31.0 | nA | CI run, calib | extracted |
+| Offset before trim, sigma | iref 1 uA, 20 samples | 14.1 | 16.0 | 18.5 | nA | CI run, calib | extracted |
+| Trim magnitude at the end of the search | iref 1 uA, 20 samples | | | 7 | LSB | CI run, calib | extracted |
+| Calibration time, rst_n rising to done | 400 kHz | 58 | 58 | 58 | periods | CI run, calib | extracted |
 | Wrong decisions at iref plus and minus 8 nA | iref 0.6, 1.0 and 1.6 uA, no mismatch | 0 | 0 | 0 | | CI run, decide | extracted |
 | Bit errors slicing an on-off-keyed input | no mismatch | 0 | 0 | 0 | | CI run, slice | extracted |
 | Decision time, start rising to out at half supply | 1 nA overdrive, no mismatch | 74.4 | 87.3 | 90.1 | ns | `make decision-overdrive` | extracted |
 | Decision time at the worst crossing (sf, 1.62 V, 70 C) | 1 nA overdrive, no mismatch | | | 99.3 | ns | `make crossings` | extracted |
 | Supply current after calibration, analog blocks and interface cells, without the controller | 400 kHz, iref 1 uA, no mismatch | 5.10 | 5.16 | 5.35 | uA | `make supply-rate` | extracted |
-| Supply current of the controller after done | 400 kHz, typical Liberty | | 0.30 | | uA | `make flow-power` | routed layout |
+| Supply current of the controller after done | 400 kHz, typical Liberty, five votes | | 0.30 | | uA | `make flow-power` | routed layout |
 | Input-referred noise, S-curve estimate | iref 1 uA, 400 kHz, no mismatch | 2.23 | 2.26 | 2.46 | nA rms | `make scurve` | extracted |
 | Input-referred noise, .noise estimate | iref 1 uA, no mismatch | 2.79 | 2.79 | 3.27 | nA rms | `make noise-records` | extracted |
-| Core area, bounding box | quell_core only | | 1044 | | um2 | CI run, quell_core lvs | layout |
-| Model threshold less the transistors' threshold after calibration | iref 1 uA, 5 samples a corner | -0.57 | | 0.84 | nA | CI run, model | extracted and model |
+| Core area, bounding box | quell_core only | | 1334 | | um2 | CI run, quell_core lvs | layout |
+| Model threshold less the transistors' threshold after calibration | iref 1 uA, 5 samples a corner | 0.14 | | 0.87 | nA | CI run, model | extracted and model |
+| Model's calibration comparisons decided otherwise, largest margin | iref 1 uA, 5 samples a corner | 0 | | 1.46 | nA | CI run, model | extracted and model |
 | Failures of the controller's bench around the model | 42 cases | | 0 | | | CI run, logic | logic |
-| Controller's worst slack, 5 % derate | 400 kHz, slow and fast Liberty | 0.251 | | 0.777 | ns | CI run, flow | routed layout |
+| Controller's worst slack, 5 % derate | 400 kHz, slow and fast Liberty | 0.259 | | 0.810 | ns | CI run, flow | routed layout |
 | Controller's routing and DRC violations | | | 0 | | | CI run, flow | routed layout |
 
-The CI run gave the same decision time at ss_cold (91.1 ns, decision_time) and the same supply current at tt (5.16 uA, supply_current) as the records.
+The CI run gave the same decision time at ss_cold (90.1 ns in the slicer configuration, 90.0 ns in quell_core's) and the same supply current at tt (5.16 uA) as the records. With the controller's 0.30 uA the whole slicer draws about 5.46 uA at tt and 400 kHz, against the specification's limit of 16 uA.
 
-![Offset before and after trim](plots/offset_trim.png) The decision_time row of the quell_core configuration gave 91.0 ns at ss_cold in the same run.
+![Offset before and after trim](plots/offset_trim.png)
 
 ## Calibration
 
@@ -279,13 +280,22 @@ The same model bench runs the calib deck on the transistors at the same corner a
 
 Both runs search the untrimmed threshold first, and the bench stops if the two differ by more than 1 nA, where another mismatch draw would move it by tens of nA, so the parameter runs and the transistor run see the same draw.
 
-@@AGREEMENT@@
+| Corner | Samples | threshold_error_na | calibration_error_na | Largest raw-threshold difference between the runs |
+|---|---|---|---|---|
+| tt | 5 | 0.14 to 0.62 nA | 0 to 0.36 nA | 0.19 nA |
+| ss_cold | 5 | 0.15 to 0.41 nA | 0 | 0.55 nA |
+| ff_hot | 5 | 0.31 to 0.87 nA | 0 to 1.46 nA | 0.09 nA |
+| ff_hot, no mismatch | 1 | 0.84 nA | 0 | 0.34 nA |
+
+These come from the CI run (model bench, extracted core, model_threshold met against the specification's 3 nA). At ff_hot sample 2 the untrimmed threshold lies within 0.1 nA of zero, and the model decided the sign the other way, with a margin of 1.46 nA. Compared at the transistors' code the thresholds still agree within 0.34 nA.
 
 With the planted fault replica_cap_on_dummy (Crep on the dummy node, so calibration sees 300 fF less on `in` than use), the run without mismatch at ff_hot gave calibration_error_na = 7.27 nA: the transistors decided 0 on all nine comparisons at code +0 where the model decides 1 with 7.27 nA to spare. At tt the same fault changed no decision in two samples, because the detector's capacitance moves the calibration least there. threshold_error_na cannot see this fault, since it compares at the transistors' own code.
 
 The model's bias settling was compared with the transistors with rst_n released 50 us before iref arrives (`make model-iref-late`, doc/results/model_iref_late.md, first core layout). At tt and ff_hot both end at code +56 with every comparison alike. At ss_cold the transistors end at +56 and the model at -56: while the bias is zero the model decides by its own latch offset, measured at 1 uA, and the transistors decide otherwise. Both are full-scale wrong, as the port rule predicts.
 
 ### Records from the model
+
+These were made on the first core layout with five votes a decision, and were not run again.
 
 - Threshold against trim code, all 128 codes with the half cell on, parameters of tt sample 1 (`make model-records`, doc/results/model_trim_codes.md). The steps between adjacent levels are 2.00 to 4.50 nA, against 4 nA nominal; the two smallest are the carries from +39 to +40 and from +55 to +56.
 - Offset after calibration over 1,000 parameter sets drawn from the block statistics of the 20 tt runs (`make model-records`, doc/results/model_draws.md): 100.0 % within 12 nA, mean 0.35 nA, sigma 1.82 nA, extremes -6.25 and 5.25 nA, no search at a code extreme. The draws are independent, so the correlation between e_mirror and I_os is lost.
