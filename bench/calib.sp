@@ -28,7 +28,8 @@ gcode1 iin_norton 0 c1 0 '2*ilsb/vdd'
 gcode0 iin_norton 0 c0 0 '1*ilsb/vdd'
 
 * SEQUENCER
-* hold_two makes the sequencer hold each trimmed level for two periods.
+* hold_two, set at fast start rates, makes the sequencer hold each trimmed
+* level two periods and skip the untrimmed search.
 .param hold_two={fstart > 500k ? 1 : 0}
 vfast fast 0 {hold_two * vdd}
 xseq vdd vss start out done fast rst_n_source raw_ok trim_ok raw_park trim_park finished
