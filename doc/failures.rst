@@ -446,3 +446,18 @@ and vcas lags it.
 Fix: the model's bias stays at zero until iref has delivered BIAS_DEAD_CHARGE
 and then settles with one time constant, BIAS_CHARGE / iref, fitted to the
 points where the input port reaches 1 % and stays within 0.1 %.
+
+Five votes short of the noise margin
+------------------------------------
+
+The controller took five votes a decision without a record behind them. The
+model record with each corner's S-curve sigma on every comparison (``make
+noise-votes``, one-row core) put the 99.9 % point of the offset after
+calibration at 8.75 nA at ff_hot with five votes, against the margin of 8 nA
+that we fixed first. The noiseless calibration alone reaches 7.75 nA there,
+so the noise has little room.
+
+Fix: seven votes, the fewest that keep the margin at every corner (6.75, 7.75
+and 8.00 nA). Done rises in period 58, and calib, decide, slice and power
+place their steps and windows 14 periods later.
+

@@ -118,7 +118,7 @@ These take longer than CI allows. Each is a make target that writes its table in
 | `make flow`, `make flow-gatesim`, `make flow-power` | the controller's OpenROAD flow alone, its routed netlist against the RTL's bench in Icarus, its power report | routed layout, five votes |
 | `make plots` | the datasheet's plots in doc/plots, from the recorded tables and a CI run's values.csv | |
 
-The records marked "five votes" ran before the controller took seven. Their figures after done do not depend on the number of votes, but their calibrations took 44 periods, not 58.
+The records marked "five votes" ran before the controller took seven, and were not run again. In a noiseless run every vote of a decision is alike, so their codes and their figures after done should not depend on the number of votes, but their calibrations took 44 periods, not 58.
 
 ## CI
 
