@@ -26,7 +26,7 @@ endef
 
 .PHONY: ports-records powerup-order input-setup drift
 
-ports-records: powerup-order input-setup drift
+ports-records: powerup-order input-setup input-setup-crossings drift
 
 # POWER-UP ORDER
 # iref at 0.6 uA is switched on at 2 us and rst_n rises 80 us later. Each such
@@ -77,6 +77,36 @@ input-setup-table:
 	cat $$runs/table.md 2>/dev/null || echo "No table: see $$runs/sim.log."; \
 	} > doc/results/input_setup.md; \
 	cat doc/results/input_setup.md; exit $$status
+
+# INPUT SETUP AT THE CROSSINGS
+# The same steps at leads about the stated setup time, at every crossing of
+# bench/crossings.toml.
+SETUP_CROSSINGS_CONFIG := bench/crossings.toml
+SETUP_CROSSINGS := slow_cold,fast_hot_low_supply,slow_cold_passives_low,fast_hot_passives_high,sf_low_cold,sf_low_hot,sf_high_cold,sf_high_hot,fs_low_cold,fs_low_hot,fs_high_cold,fs_high_hot
+SETUP_CROSSINGS_LEADS := 1u,1.1u,1.2u,1.3u
+SETUP_CROSSINGS_RUNS := $(PORTS_RUNS)/setup_crossings
+
+.PHONY: input-setup-crossings input-setup-crossings-table
+
+input-setup-crossings: all
+	@rm -rf $(SETUP_CROSSINGS_RUNS); mkdir -p $(SETUP_CROSSINGS_RUNS)
+	cp $(BUILD)/layout/quell_core.gds $(SETUP_CROSSINGS_RUNS)/quell_core.gds
+	status=0; signoff sim $(SETUP_CROSSINGS_CONFIG) setup --corner $(SETUP_CROSSINGS) --samples 0 -j $(PORTS_JOBS) \
+	  -D core_layout=$(SETUP_CROSSINGS_RUNS)/quell_core.gds --at lead=$(SETUP_CROSSINGS_LEADS) \
+	  --out $(SETUP_CROSSINGS_RUNS)/sim > $(SETUP_CROSSINGS_RUNS)/sim.log 2>&1 || status=1; \
+	  $(MAKE) input-setup-crossings-table || status=1; exit $$status
+
+input-setup-crossings-table:
+	@status=0; runs=$(SETUP_CROSSINGS_RUNS); \
+	python3 scripts/port_records.py setup $$runs/sim $$runs/table.md $(subst $(ports_comma), ,$(SETUP_CROSSINGS)) || status=1; \
+	{ \
+	echo "# Input setup time at the crossings"; \
+	echo; \
+	echo "Written by \`make input-setup-crossings\` (mk/ports.mk) from bench/setup.sp in bench/crossings.toml, at iref 1 uA and 400 kHz, with the steps, timing and reading of doc/results/input_setup.md at leads of 1.0 to 1.3 us. $$($(PORTS_SOURCE))"; \
+	echo; \
+	cat $$runs/table.md 2>/dev/null || echo "No table: see $$runs/sim.log."; \
+	} > doc/results/input_setup_crossings.md; \
+	cat doc/results/input_setup_crossings.md; exit $$status
 
 # DRIFT AFTER CALIBRATION
 # Each sample is calibrated at tt, 1.8 V and 27 C. Its run deck is then run
