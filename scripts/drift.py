@@ -24,8 +24,8 @@ BASE_SAMPLES = (1, 10, 20)
 RAW_CHECK = "raw_check"
 TOLERANCE_NA = 0.5
 
-# The bench's sequencer ends on the 43rd falling edge of start when done is
-# high from the start: its raw search, then at once its trimmed search.
+# At 400 kHz the bench's sequencer ends on the 33rd falling edge of start when
+# done is high from the start: its raw search, then at once its trimmed search.
 HELD_PERIODS = 46
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+)$", re.M)
@@ -91,8 +91,10 @@ def held_deck(text, temp, vdd, sign, magnitude, half):
 
     text = replace_once(text, r"^xsar .*$", "\n".join(sources), "controller instance")
     text = replace_once(text, r"^\.temp \S+$", f".temp {temp}", ".temp line")
-    text = replace_once(text, r"^let value = 90 / v\(probe_fstart\)$",
-                        f"let value = {HELD_PERIODS} / v(probe_fstart)", "run length")
+    # The deck picks its stop time by start rate just before this line, and
+    # the held run overrides it.
+    text = replace_once(text, r'^set tstop = "\$&value"$',
+                        f'let value = {HELD_PERIODS} / v(probe_fstart)\nset tstop = "$&value"', "run length")
     text, count = re.subn(r"^\.param vdd=\S+$", f".param vdd={vdd}", text, flags=re.M)
     if count == 0:
         raise ValueError("no .param vdd in the run deck")
