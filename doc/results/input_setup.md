@@ -1,6 +1,6 @@
 # Input setup time against step size
 
-Written by `make input-setup` (mk/ports.mk) from bench/setup.sp in bench/ports.toml, at iref 1 uA and 400 kHz. The record was written at commit b6d66af. Its runs used the extracted quell_core (capacitance only, netlist digest 204eab59ae), with the other blocks from their schematics and the controller in d_cosim, without mismatch unless samples are named.
+Written by `make input-setup` (mk/ports.mk) from bench/setup.sp in bench/ports.toml, at iref 1 uA and 400 kHz. The record was written at commit 952bc44. Its runs used the extracted quell_core (capacitance only, netlist digest 1e3ccaaae1), with the other blocks from their schematics and the controller in d_cosim, without mismatch unless samples are named.
 
 After done the detector current is held at each starting level for four periods (10 us) and then stepped to its target, with a 2 ns edge, the lead before start rises. Its decision is read 0.1 period before the next start rise. Starting at 0 uA the pin still delivers about 8 nA, because the Norton resistor follows the pin voltage. The setup time of a step is the shortest lead from which it was decided right at every longer lead that was run.
 
@@ -13,9 +13,9 @@ After done the detector current is held at each starting level for four periods 
 | tt | 1000 | right | right | right | right | right | right |
 | tt | 1100 | right | right | right | right | right | right |
 | tt | 1200 | right | right | right | right | right | right |
-| ss_cold | 600 | wrong | right | wrong | right | right | wrong |
+| ss_cold | 600 | wrong | right | wrong | right | right | right |
 | ss_cold | 700 | wrong | right | right | right | right | right |
-| ss_cold | 800 | right | right | right | right | right | right |
+| ss_cold | 800 | wrong | right | right | right | right | right |
 | ss_cold | 900 | right | right | right | right | right | right |
 | ss_cold | 1000 | right | right | right | right | right | right |
 | ss_cold | 1100 | right | right | right | right | right | right |
@@ -30,9 +30,9 @@ After done the detector current is held at each starting level for four periods 
 
 | Step | tt | ss_cold | ff_hot | Setup time (ns) |
 |---|---|---|---|---|
-| 0 uA to iref + 8 nA | 1000 | 800 | 1100 | 1100 |
+| 0 uA to iref + 8 nA | 1000 | 900 | 1100 | 1100 |
 | 0 uA to iref - 8 nA | at most 600 | at most 600 | at most 600 | at most 600 |
 | 0.3 uA to iref + 8 nA | 800 | 700 | 900 | 900 |
 | 0.3 uA to iref - 8 nA | at most 600 | at most 600 | at most 600 | at most 600 |
 | 2 uA to iref + 8 nA | at most 600 | at most 600 | at most 600 | at most 600 |
-| 2 uA to iref - 8 nA | 700 | 700 | 800 | 800 |
+| 2 uA to iref - 8 nA | 700 | at most 600 | 800 | 800 |
