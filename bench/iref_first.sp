@@ -29,11 +29,11 @@ vrst rst_n_source 0 pwl(0 0 '{rstperiod}/fstart' 0 '{rstperiod}/fstart+2n' {vdd}
 rrst rst_n_source rst_n 1k
 
 * INPUT STEPS
-* done rises 43.75 periods after the release; the steps follow as in decide.
-istep iin_norton 0 pwl(0 0 '({rstperiod}+43.85)/fstart' 0 '({rstperiod}+43.85)/fstart+5n' {step}
-+ '({rstperiod}+44.85)/fstart' {step} '({rstperiod}+44.85)/fstart+5n' {-step}
-+ '({rstperiod}+45.85)/fstart' {-step} '({rstperiod}+45.85)/fstart+5n' {step}
-+ '({rstperiod}+46.85)/fstart' {step} '({rstperiod}+46.85)/fstart+5n' {-step})
+* done rises 57.75 periods after the release; the steps follow as in decide.
+istep iin_norton 0 pwl(0 0 '({rstperiod}+57.85)/fstart' 0 '({rstperiod}+57.85)/fstart+5n' {step}
++ '({rstperiod}+58.85)/fstart' {step} '({rstperiod}+58.85)/fstart+5n' {-step}
++ '({rstperiod}+59.85)/fstart' {-step} '({rstperiod}+59.85)/fstart+5n' {step}
++ '({rstperiod}+60.85)/fstart' {step} '({rstperiod}+60.85)/fstart+5n' {-step})
 
 .control
 set num_threads=1
@@ -56,7 +56,7 @@ let value = v(vdd) / 2
 set half_vdd = "$&value"
 let value = v(probe_rstperiod)
 set rstperiod = "$&value"
-let value = (v(probe_rstperiod) + 48.5) / v(probe_fstart)
+let value = (v(probe_rstperiod) + 62.5) / v(probe_fstart)
 set tstop = "$&value"
 
 save v(out) v(done) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vref_meter)
@@ -73,7 +73,7 @@ echo "iref_at_release_na = $&iref_release_na"
 
 * CODE
 meas tran done_at when v(done)=$&half_vdd rise=1
-let at = (rstperiod + 46) / fstart
+let at = (rstperiod + 60) / fstart
 let code = 0
 let weight = 32
 foreach bit 5 4 3 2 1 0
@@ -92,8 +92,8 @@ echo "code = $&code"
 * DECISIONS
 let wrong = 0
 let expected = 1
-let k = rstperiod + 44
-while k lt rstperiod + 48
+let k = rstperiod + 58
+while k lt rstperiod + 62
   let at = (k + 1.2) / fstart
   meas tran level find v(out) at=$&at
   let decided = level gt half_vdd
@@ -105,7 +105,7 @@ while k lt rstperiod + 48
 end
 let done_periods = done_at * fstart - rstperiod
 echo "done_after_release_periods = $&done_periods"
-if done_periods lt 44
+if done_periods lt 58
   echo "wrong_decisions = $&wrong"
 end
 quit
