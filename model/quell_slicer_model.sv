@@ -9,7 +9,8 @@ module quell_slicer_model #(
 
   // COMPARATOR
   parameter real MIRROR_ERROR = 0.0,        // reference mirror gain over input mirror gain, less one
-  parameter real LATCH_OFFSET = 0.0,        // A, at the input port
+  parameter real LATCH_OFFSET = 0.0,        // A, at the input port with OFFSET_BIAS
+  parameter real OFFSET_BIAS  = 1.0e-6,     // A of bias where LATCH_OFFSET was measured
   parameter real INPUT_LEAK   = 0.0,        // A, input port current less the delivered iin
 
   // TRIM DAC CELLS, per ampere of iref
@@ -32,6 +33,7 @@ module quell_slicer_model #(
   // Defaults here, under REFERENCE BIAS and under SUPPLY are the model
   // bench's means at tt.
   parameter real NODE_TAU         = 144e-9, // s, diode nodes
+  parameter real DIODE_CHARGE     = 20e-15, // C, n Vt C of the input diode with cal high
   parameter real DECIDE_DELAY     = 87e-9,  // s, start rising to out at 1 nA
   parameter real REGENERATION_TAU = 11.5e-9, // s, per neper of overdrive
 
@@ -40,6 +42,11 @@ module quell_slicer_model #(
   // nothing reaches the mirrors only after a dead time.
   parameter real BIAS_DEAD_CHARGE = 14.0e-12, // C, delivered before the mirrors conduct
   parameter real BIAS_CHARGE      = 3.6e-12,  // C, settling time constant times iref
+
+  // NO BIAS
+  // Decision with no current at either port, at code +0 and code -0
+  parameter int ZERO_DECISION_SIGN0 = 0,
+  parameter int ZERO_DECISION_SIGN1 = 1,
 
   // SUPPLY
   parameter real STATIC_GAIN        = 2.85,    // static supply current less iin, per ampere of iref
@@ -146,6 +153,12 @@ module quell_slicer_model #(
   // DIODE-NODE SETTLING
   // Each node follows its port current with one time constant. The state is
   // brought up to date whenever a target moves and at every comparison.
+  // A falling current is slower in weak inversion, because the diode alone
+  // recharges its gate and its gm falls with its current. There the current
+  // follows 1/I(t) = 1/I + (1/I(t0) - 1/I) exp(-I (t - t0) / DIODE_CHARGE),
+  // or 1/I(t0) + (t - t0) / DIODE_CHARGE toward zero, and the slower of the
+  // two laws is taken. A port that carried iin before cal rose with no bias
+  // keeps nanoamperes for tens of microseconds this way.
   real     in_seen = 0.0;
   real     ref_seen = 0.0;
   real     in_goal = 0.0;
@@ -154,7 +167,19 @@ module quell_slicer_model #(
   bit      settled_once = 1'b0;
 
   function automatic real settle(input real goal, input real seen, input realtime since);
-    return goal + (seen - goal) * $exp(-(($realtime - since) * 1.0e-9) / NODE_TAU);
+    real elapsed;
+    real linear;
+    real floor;
+    real inverse;
+    elapsed = ($realtime - since) * 1.0e-9;
+    linear = goal + (seen - goal) * $exp(-elapsed / NODE_TAU);
+    if (seen <= goal || seen <= 0.0 || DIODE_CHARGE <= 0.0) return linear;
+    floor = goal > 0.0 ? goal : 0.0;
+    if (floor > 0.0)
+      inverse = 1.0 / floor + (1.0 / seen - 1.0 / floor) * $exp(-floor * elapsed / DIODE_CHARGE);
+    else
+      inverse = 1.0 / seen + elapsed / DIODE_CHARGE;
+    return linear > 1.0 / inverse ? linear : 1.0 / inverse;
   endfunction
 
   bit bias_moving = 1'b0;
@@ -214,10 +239,18 @@ module quell_slicer_model #(
   // The threshold at the input port is (1 + MIRROR_ERROR) times the reference
   // port current plus the latch offset. A comparison still unresolved when
   // start falls leaves the previous decision.
+  // The latch offset is scaled with the bias, because it comes from load and
+  // coupling imbalance on vin and vref, which the mirror currents overcome in
+  // proportion to themselves. With no current at either port the leakage of
+  // the changeover and the DAC decides, which the model bench measures at
+  // code +0 and -0 as ZERO_DECISION_SIGN0 and ZERO_DECISION_SIGN1.
   integer  noise_seed = SEED;
   realtime last_rise = 0.0;
   real     start_rate = 0.0;
+  real     in_now;
+  real     ref_now;
   real     difference;
+  bit      unbiased;
   real     overdrive;
   real     delay;
   realtime rise;
@@ -225,18 +258,22 @@ module quell_slicer_model #(
   always @(posedge start) begin
     follow();
     rise = $realtime;
-    difference = settle(in_goal, in_seen, updated)
-               - ((1.0 + MIRROR_ERROR) * settle(ref_goal, ref_seen, updated) + LATCH_OFFSET);
+    in_now  = settle(in_goal, in_seen, updated);
+    ref_now = settle(ref_goal, ref_seen, updated);
+    difference = in_now - ((1.0 + MIRROR_ERROR) * ref_now + LATCH_OFFSET * bias / OFFSET_BIAS);
     if (NOISE > 0.0) difference += NOISE * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
+    unbiased = in_now == 0.0 && ref_now == 0.0 && bias == 0.0;
 
     overdrive = difference < 0.0 ? -difference : difference;
+    if (unbiased) overdrive = OVERDRIVE_UNIT;
     if (overdrive < 1e-18) overdrive = 1e-18;
     delay = DECIDE_DELAY - REGENERATION_TAU * $ln(overdrive / OVERDRIVE_UNIT);
     if (delay < 0.0) delay = 0.0;
 
     if (delay < 1.0e-3) begin
       #(delay * 1.0e9);
-      if (start && last_rise == rise) dec = difference > 0.0;
+      if (start && last_rise == rise)
+        dec = unbiased ? (trim[6] ? ZERO_DECISION_SIGN1 != 0 : ZERO_DECISION_SIGN0 != 0) : difference > 0.0;
     end
   end
 
