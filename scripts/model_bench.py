@@ -189,6 +189,33 @@ def bias_names():
     return ["bias_onset_us", "bias_half_us", "bias_settle_us", "bias_final_na"]
 
 
+def zero_names():
+    return ["zero_ones_sign0", "zero_ones_sign1", "diode_current_na_w1", "diode_current_na_w2",
+            "diode_time_us_w1", "diode_time_us_w2"]
+
+
+def zero_parameters(values):
+    """ZERO_DECISION_SIGN0, ZERO_DECISION_SIGN1 and DIODE_CHARGE from the run with iref held at zero.
+
+    Each decision is the majority of the three comparisons at its sign. The
+    input port's current falls as 1/I = 1/I0 + t / DIODE_CHARGE after cal
+    rises, which the two windows fit."""
+    result = {}
+    for sign in (0, 1):
+        ones = values[f"zero_ones_sign{sign}"]
+        if ones not in (0, 1, 2, 3):
+            raise BenchError(f"the zero-bias run counted {ones} decisions of 1 out of 3 at sign {sign}")
+        result[f"ZERO_DECISION_SIGN{sign}"] = 1 if ones >= 2 else 0
+    early, late = values["diode_current_na_w1"], values["diode_current_na_w2"]
+    start, end = values["diode_time_us_w1"], values["diode_time_us_w2"]
+    if not 0 < start < end:
+        raise BenchError(f"the zero-bias run's windows are not in order: {start} us, then {end} us")
+    if not 0 < late < early:
+        raise BenchError(f"the input port's current did not fall after cal rose: {early} nA, then {late} nA")
+    result["DIODE_CHARGE"] = (end - start) * 1e-6 / (1 / late - 1 / early) * 1e-9
+    return result
+
+
 def bias_parameters(values, iref):
     """BIAS_DEAD_CHARGE and BIAS_CHARGE of the model from the bias run's step of iref from nothing.
 
@@ -222,6 +249,7 @@ def parameters(values, delays):
         raise BenchError(f"the block run delivered no reference current ({iref} nA)")
 
     result = {
+        "OFFSET_BIAS": iref * 1e-9,
         "REFERENCE_GAIN": window("ref_port", CODE_ZERO) / iref,
         "COPY_GAIN": window("in_port", COPY) / iref,
         "INPUT_LEAK": (window("in_port", CODE_ZERO) - window("iin", CODE_ZERO)) * 1e-9,
@@ -404,13 +432,19 @@ def environment():
 
 
 def model_runs(header, netlist, folder, transistor_deck):
-    """Block, delay and bias runs for the parameters, with the transistor run beside them."""
+    """Block, delay, bias and zero-bias runs for the parameters, with the transistor run beside them."""
     # The transistor run needs nothing from the block runs, so it runs beside
-    # them, each ngspice on one thread.
+    # them, each ngspice on one thread. The short zero-bias run takes its lane
+    # once it has finished, so no more than two run at once.
     transistors = start_ngspice(transistor_deck)
+    zero = None
     try:
         block_deck = write_deck("model_blocks.sp", header, netlist, folder, {"quell_slicer.sp": meter_slicer})
         block = figures(run_ngspice(block_deck), block_names(), "the block run")
+        started, transistors = transistors, None
+        transistor_text = finish_ngspice(started)
+        zero_deck = write_deck("model_zero.sp", header, netlist, folder, {"quell_slicer.sp": meter_slicer})
+        zero = start_ngspice(zero_deck)
         threshold = raw_threshold_na(block)
         delay_deck = write_deck("model_delay.sp", header, netlist, folder, {},
                                 f".param raw_threshold={threshold * 1e-9!r}\n"
@@ -418,10 +452,15 @@ def model_runs(header, netlist, folder, transistor_deck):
         delays = figures(run_ngspice(delay_deck), delay_names(), "the delay run")
         bias_deck = write_deck("model_bias.sp", header, netlist, folder, {"quell_slicer.sp": meter_slicer})
         bias = figures(run_ngspice(bias_deck), bias_names(), "the bias run")
+        started, zero = zero, None
+        unbiased = figures(finish_ngspice(started), zero_names(), "the zero-bias run")
     finally:
-        transistor_text = finish_ngspice(transistors)
+        for left in (transistors, zero):
+            if left is not None:
+                left[0].wait()
     model_parameters, iref, fstart = parameters(block, delays)
     model_parameters.update(bias_parameters(bias, iref))
+    model_parameters.update(zero_parameters(unbiased))
     return block, bias, model_parameters, iref, fstart, transistor_text
 
 
@@ -526,7 +565,7 @@ def iref_late():
     _, error, disagreements = replay_comparisons(model_parameters, iref, fstart, folder, comparisons,
                                                  controller_votes, iref_on=iref_on, release=release, window=False)
 
-    for name in ("BIAS_DEAD_CHARGE", "BIAS_CHARGE"):
+    for name in ("BIAS_DEAD_CHARGE", "BIAS_CHARGE", "DIODE_CHARGE", "ZERO_DECISION_SIGN0", "ZERO_DECISION_SIGN1"):
         print(f"parameter_{name.lower()} = {model_parameters[name]:.6g}")
     print_bias(bias, model_parameters, iref)
     print(f"votes = {controller_votes}")

@@ -3,6 +3,7 @@ import importlib.util
 import math
 import pathlib
 import sys
+import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "model"
@@ -79,6 +80,7 @@ close("node time constant", result["NODE_TAU"], 144e-9, 1e-15)
 close("static gain", result["STATIC_GAIN"], 2.8, 1e-9)
 close("decision charge", result["DECISION_CHARGE"], 1200e-9 / 400e3, 1e-18)
 close("reference", iref, 1e-6, 1e-15)
+close("offset bias", result["OFFSET_BIAS"], 1e-6, 1e-15)
 close("raw offset", bench.raw_offset_na(values), threshold_zero + 0.125 - IREF, 1e-9)
 close("raw threshold", bench.raw_threshold_na(values), threshold_zero - IREF, 1e-9)
 
@@ -170,6 +172,45 @@ raises("bias onset after its settling", bench.bias_parameters,
        dict(bias_values, bias_onset_us=34.7233, bias_settle_us=14.0302), 1e-6)
 raises("bias not settled within its run", bench.bias_parameters, dict(bias_values, bias_settle_us=86.0), 1e-6)
 raises("bias settled elsewhere", bench.bias_parameters, dict(bias_values, bias_final_na=600.0), 1e-6)
+
+# NO BIAS
+# 10 nA one period after cal rises and a diode charge of 20 fC give 1/I2 =
+# 1/10 nA + 5 us / 20 fC, so 2.857 nA three periods after.
+zero_values = {"zero_ones_sign0": 3.0, "zero_ones_sign1": 1.0, "diode_current_na_w1": 10.0,
+               "diode_current_na_w2": 1 / (0.1 + 5e-6 / 20e-15 * 1e-9), "diode_time_us_w1": 2.6875,
+               "diode_time_us_w2": 7.6875}
+zero = bench.zero_parameters(zero_values)
+close("diode charge", zero["DIODE_CHARGE"], 20e-15, 0.001e-15)
+check("zero-bias decisions", (zero["ZERO_DECISION_SIGN0"], zero["ZERO_DECISION_SIGN1"]) == (1, 0), str(zero))
+other = bench.zero_parameters(dict(zero_values, zero_ones_sign0=1.0, zero_ones_sign1=2.0))
+check("zero-bias decisions, other order", (other["ZERO_DECISION_SIGN0"], other["ZERO_DECISION_SIGN1"]) == (0, 1),
+      str(other))
+check("zero-bias decisions, unanimous", bench.zero_parameters(dict(zero_values, zero_ones_sign0=0.0,
+                                                                   zero_ones_sign1=3.0))["ZERO_DECISION_SIGN1"] == 1)
+raises("input current rising after cal", bench.zero_parameters,
+       dict(zero_values, diode_current_na_w1=zero_values["diode_current_na_w2"], diode_current_na_w2=10.0))
+raises("input current gone", bench.zero_parameters, dict(zero_values, diode_current_na_w2=0.0))
+raises("windows out of order", bench.zero_parameters, dict(zero_values, diode_time_us_w1=7.6875, diode_time_us_w2=2.6875))
+raises("four ones out of three", bench.zero_parameters, dict(zero_values, zero_ones_sign1=4.0))
+raises("a fraction of a decision", bench.zero_parameters, dict(zero_values, zero_ones_sign0=1.5))
+raises("zero-bias run log cut short", bench.figures, "zero_ones_sign0 = 3\nzero_ones_sign1 = 0\n",
+       bench.zero_names(), "short")
+raises("zero-bias run log garbled", bench.figures,
+       "\n".join(f"{name} = {'x1' if name == 'diode_current_na_w2' else 1}" for name in bench.zero_names()),
+       bench.zero_names(), "garbled")
+
+# The latch offset of +7.2 nA at 1 uA, which ss_cold gave, with iref arriving
+# 70 us in and rst_n released in period 8. The input diode keeps nanoamperes
+# after cal rises, so every comparison before the bias decides 1 and the
+# search stays on sign 0, at +48 with seven votes. An offset that stayed at
+# 7.2 nA with no bias turned the sign and ended at -56.
+late_parameters = {"LATCH_OFFSET": 7.2e-9, "OFFSET_BIAS": 1e-6, "DIODE_CHARGE": 20e-15,
+                   "BIAS_DEAD_CHARGE": 14.75e-12, "BIAS_CHARGE": 3.33e-12}
+with tempfile.TemporaryDirectory() as folder:
+    late, _ = bench.run_model(late_parameters, 1e-6, 400e3, pathlib.Path(folder), 7, iref_on=70e-6, release=8,
+                              window=False)
+check("iref late, own calibration", (late["trim_sign"], late["trim_magnitude"]) == (0, 48),
+      f"gave sign {late['trim_sign']}, magnitude {late['trim_magnitude']}")
 
 # WRONG INPUTS
 swapped = {"delay_ns_rise2": delays["delay_ns_rise4"], "delay_ns_rise4": delays["delay_ns_rise2"]}
