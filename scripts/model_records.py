@@ -409,8 +409,9 @@ def sigma_arguments(arguments):
 
 LATE_FIGURES = ["code_transistors", "code_model", "done_after_release_transistors", "done_after_release_model",
                 "calibration_comparisons", "calibration_disagreements", "calibration_error_na",
-                "parameter_bias_dead_charge", "parameter_bias_charge", "bias_half_transistors_us", "bias_half_model_us"]
-LATE_FIGURE = re.compile(r"^([a-z_]+) = ([-+0-9.eE]+)\s*$", re.M)
+                "parameter_bias_dead_charge", "parameter_bias_charge", "bias_half_transistors_us", "bias_half_model_us",
+                "parameter_diode_charge", "parameter_zero_decision_sign0", "parameter_zero_decision_sign1"]
+LATE_FIGURE = re.compile(r"^([a-z_0-9]+) = ([-+0-9.eE]+)\s*$", re.M)
 DISAGREEMENT = re.compile(r"^disagreement in period (\d+): (.*)$", re.M)
 
 
@@ -452,7 +453,8 @@ def late(folder, output):
                     f"| {found['calibration_error_na']:.2f} |")
         bias_rows.append(f"| {run} | {found['parameter_bias_dead_charge'] * 1e12:.2f} "
                          f"| {found['parameter_bias_charge'] * 1e12:.2f} | {found['bias_half_transistors_us']:.2f} "
-                         f"| {found['bias_half_model_us']:.2f} |")
+                         f"| {found['bias_half_model_us']:.2f} | {found['parameter_diode_charge'] * 1e15:.1f} "
+                         f"| {found['parameter_zero_decision_sign0']:.0f} | {found['parameter_zero_decision_sign1']:.0f} |")
         notes += [f"- {run}, period {period}: {text}" for period, text in disagreements]
     text = ["# The model against the transistors with rst_n released 50 us before iref arrives",
             "",
@@ -471,10 +473,13 @@ def late(folder, output):
             "|---|---|---|---|---|---|---|---|"] + rows
     text += ["",
              "The bias parameters come from bench/model_bias.sp, which steps iref from nothing at the same",
-             "corner. The half points check the fit between the 1 % and 0.1 % points that it uses.",
+             "corner. The half points check the fit between the 1 % and 0.1 % points that it uses. The",
+             "input diode's charge and the decisions with no current at codes +0 and -0 come from",
+             "bench/model_zero.sp, which holds iref at zero.",
              "",
-             "| Run | BIAS_DEAD_CHARGE (pC) | BIAS_CHARGE (pC) | Half point, transistors (us) | Half point, model (us) |",
-             "|---|---|---|---|---|"] + bias_rows
+             "| Run | BIAS_DEAD_CHARGE (pC) | BIAS_CHARGE (pC) | Half point, transistors (us) | Half point, model (us) "
+             "| DIODE_CHARGE (fC) | ZERO_DECISION_SIGN0 | ZERO_DECISION_SIGN1 |",
+             "|---|---|---|---|---|---|---|---|"] + bias_rows
     if notes:
         text += ["", "Comparisons that the model decided otherwise (code, the transistors' decision, the model's margin):",
                  ""] + notes

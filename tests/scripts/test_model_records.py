@@ -37,6 +37,18 @@ raises("missing run", records.read_parameters, CASES / "no_such_run")
 raises("missing folder", records.read_runs, CASES / "no_such_folder")
 raises("folder without runs", records.read_runs, CASES / "run_short")
 
+# IREF-LATE RUN LOG
+late_log = "\n".join(f"{name} = 1" for name in records.LATE_FIGURES) + "\ndisagreement in period 12: code +0\n"
+with tempfile.TemporaryDirectory() as folder:
+    log = pathlib.Path(folder) / "command.log"
+    log.write_text(late_log.replace("parameter_diode_charge = 1", "parameter_diode_charge = 2.5e-14"))
+    found, disagreements = records.read_late(log)
+    check("late diode charge", found["parameter_diode_charge"] == 2.5e-14, str(found.get("parameter_diode_charge")))
+    check("late disagreements", disagreements == [("12", "code +0")], str(disagreements))
+    log.write_text(late_log.replace("parameter_zero_decision_sign1 = 1\n", ""))
+    raises("late log without a zero-bias decision", records.read_late, log)
+    raises("late log missing", records.read_late, pathlib.Path(folder) / "no_such.log")
+
 # STATISTICS
 stats = records.statistics_of([{"A": 1.0, "B": 5.0}, {"A": 3.0, "B": 5.0}])
 check("mean", stats["A"][0] == 2.0 and stats["B"][0] == 5.0, str(stats))
