@@ -11,41 +11,17 @@ transistors, and 0 when all agree.
 
 | Run | Code, transistors | Code, model | done after release, transistors (periods) | done after release, model (periods) | Comparisons with cal high | Decided otherwise | calibration_error_na |
 |---|---|---|---|---|---|---|---|
-| tt_irefon_70u_rstperiod_8.0 | +56 | +56 | 43.75 | 44 | 39 | 0 | 0.00 |
-| ss_cold_irefon_70u_rstperiod_8.0 | +56 | -56 | 43.75 | 44 | 39 | 23 | 7.21 |
-| ff_hot_irefon_70u_rstperiod_8.0 | +56 | +56 | 43.75 | 44 | 39 | 0 | 0.00 |
+| tt_irefon_70u_rstperiod_8.0 | +48 | +48 | 57.75 | 58 | 53 | 0 | 0.00 |
+| ss_cold_irefon_70u_rstperiod_8.0 | +48 | +48 | 57.75 | 58 | 53 | 0 | 0.00 |
+| ff_hot_irefon_70u_rstperiod_8.0 | +48 | +48 | 57.75 | 58 | 53 | 0 | 0.00 |
 
 The bias parameters come from bench/model_bias.sp, which steps iref from nothing at the same
-corner. The half points check the fit between the 1 % and 0.1 % points that it uses.
+corner. The half points check the fit between the 1 % and 0.1 % points that it uses. The
+input diode's charge and the decisions with no current at codes +0 and -0 come from
+bench/model_zero.sp, which holds iref at zero.
 
-| Run | BIAS_DEAD_CHARGE (pC) | BIAS_CHARGE (pC) | Half point, transistors (us) | Half point, model (us) |
-|---|---|---|---|---|
-| tt_irefon_70u_rstperiod_8.0 | 14.60 | 3.51 | 16.43 | 17.03 |
-| ss_cold_irefon_70u_rstperiod_8.0 | 14.75 | 3.33 | 16.38 | 17.06 |
-| ff_hot_irefon_70u_rstperiod_8.0 | 11.94 | 3.87 | 15.58 | 14.63 |
-
-Comparisons that the model decided otherwise (code, the transistors' decision, the model's margin):
-
-- ss_cold_irefon_70u_rstperiod_8.0, period 12: code +0, transistors 1, model -7.156 nA
-- ss_cold_irefon_70u_rstperiod_8.0, period 13: code +0, transistors 1, model -7.208 nA
-- ss_cold_irefon_70u_rstperiod_8.0, period 14: code +0, transistors 1, model -7.208 nA
-- ss_cold_irefon_70u_rstperiod_8.0, period 15: code +0, transistors 1, model -7.208 nA
-- ss_cold_irefon_70u_rstperiod_8.0, period 16: code +0, transistors 1, model -7.208 nA
-- ss_cold_irefon_70u_rstperiod_8.0, period 17: code +0, transistors 1, model -7.208 nA
-- ss_cold_irefon_70u_rstperiod_8.0, period 18: code +0, transistors 1, model -7.208 nA
-- ss_cold_irefon_70u_rstperiod_8.0, period 19: code +0, transistors 1, model -7.208 nA
-- ss_cold_irefon_70u_rstperiod_8.0, period 20: code +0, transistors 1, model -7.208 nA
-- ss_cold_irefon_70u_rstperiod_8.0, period 21: code +32, transistors 1, model -7.208 nA
-- ss_cold_irefon_70u_rstperiod_8.0, period 22: code +32, transistors 1, model -7.208 nA
-- ss_cold_irefon_70u_rstperiod_8.0, period 23: code +32, transistors 1, model -7.208 nA
-- ss_cold_irefon_70u_rstperiod_8.0, period 24: code +32, transistors 1, model -7.208 nA
-- ss_cold_irefon_70u_rstperiod_8.0, period 25: code +32, transistors 1, model -7.208 nA
-- ss_cold_irefon_70u_rstperiod_8.0, period 26: code +48, transistors 1, model -7.208 nA
-- ss_cold_irefon_70u_rstperiod_8.0, period 27: code +48, transistors 1, model -7.208 nA
-- ss_cold_irefon_70u_rstperiod_8.0, period 28: code +48, transistors 1, model -7.208 nA
-- ss_cold_irefon_70u_rstperiod_8.0, period 29: code +48, transistors 1, model -7.208 nA
-- ss_cold_irefon_70u_rstperiod_8.0, period 30: code +48, transistors 1, model -7.208 nA
-- ss_cold_irefon_70u_rstperiod_8.0, period 31: code +56, transistors 1, model -7.208 nA
-- ss_cold_irefon_70u_rstperiod_8.0, period 32: code +56, transistors 1, model -7.208 nA
-- ss_cold_irefon_70u_rstperiod_8.0, period 33: code +56, transistors 1, model -7.208 nA
-- ss_cold_irefon_70u_rstperiod_8.0, period 34: code +56, transistors 1, model -7.208 nA
+| Run | BIAS_DEAD_CHARGE (pC) | BIAS_CHARGE (pC) | Half point, transistors (us) | Half point, model (us) | DIODE_CHARGE (fC) | ZERO_DECISION_SIGN0 | ZERO_DECISION_SIGN1 |
+|---|---|---|---|---|---|---|---|
+| tt_irefon_70u_rstperiod_8.0 | 14.60 | 3.51 | 16.43 | 17.03 | 17.6 | 0 | 1 |
+| ss_cold_irefon_70u_rstperiod_8.0 | 14.75 | 3.33 | 16.38 | 17.06 | 23.1 | 0 | 1 |
+| ff_hot_irefon_70u_rstperiod_8.0 | 11.94 | 3.87 | 15.58 | 14.63 | 43.8 | 1 | 1 |
