@@ -461,3 +461,25 @@ Fix: seven votes, the fewest that keep the margin at every corner (6.75, 7.75
 and 8.00 nA). Done rises in period 58, and calib, decide, slice and power
 place their steps and windows 14 periods later.
 
+
+Latch offset with no bias in the model
+--------------------------------------
+
+With rst_n released 50 us before iref (``make model-iref-late``, extracted
+core, no mismatch) the model ended at -56 at ss_cold where the transistors
+ended at +56. The model kept its latch offset of +7.2 nA, measured at 1 uA,
+while the bias was zero, so it decided 0 on every comparison before the bias
+arrived. The transistors decided 1, because the input diode still carries the
+detector's current when cal rises, and with no bias on Mr2 that current
+decays only as 1/t below threshold (9.4 nA one period later and 0.48 nA after
+thirteen at ss_cold, in a longer run of bench/model_zero.sp outside CI). The latch offset
+itself comes from load and coupling imbalance on vin and vref, which shrinks
+with the currents that must overcome it.
+
+Fix: the model scales the latch offset with the bias, lets a falling diode
+current decay by the weak-inversion law with DIODE_CHARGE, and takes the
+decision with no current at either port from ZERO_DECISION_SIGN0 and
+ZERO_DECISION_SIGN1. bench/model_zero.sp measures all three in each
+model-bench run. bench/iref_first.sp also had to move its steps and stop by 14
+periods for seven votes, since done now rises 57.75 periods after the
+release.

@@ -236,19 +236,21 @@ The comparator compares the currents at its two ports. With the trim code (sign 
 
 The mirrors and the DAC carry I_bias, the current that the gate line of Md has reached. After Iref steps up from nothing, I_bias stays at zero until the pin has delivered Q_dead, then settles on Iref with the time constant Q_bias / Iref. A model that starts with Iref present starts settled.
 
-Each diode node follows its port current with one time constant, I_seen(t) = I + (I_seen(t0) - I) exp(-(t - t0)/tau_node). At each rising edge of start the model takes
+Each diode node follows its port current with one time constant, I_seen(t) = I + (I_seen(t0) - I) exp(-(t - t0)/tau_node). A falling current is slower once it is small, because the diode alone recharges its gate and its gm falls with its current. The model then takes the slower of that law and the weak-inversion one, 1/I_seen(t) = 1/I + (1/I_seen(t0) - 1/I) exp(-I (t - t0)/Q_diode), which becomes 1/I_seen(t0) + (t - t0)/Q_diode where the port current falls to zero. Near 1 uA, Q_diode / I is shorter than tau_node, so the second law changes nothing in use. At each rising edge of start the model takes
 
-- D = I_in,seen - ((1 + e_mirror) I_ref,seen + I_os) (+ a Gaussian noise sample of sigma NOISE, off by default)
+- D = I_in,seen - ((1 + e_mirror) I_ref,seen + I_os I_bias / I_bias,os) (+ a Gaussian noise sample of sigma NOISE, off by default)
 
 and sets out to D > 0 after t_d = t_1nA - tau_reg ln(|D| / 1 nA), unless start falls first, in which case out keeps its value. In use (cal low) the threshold in terms of the detector current is therefore
 
 - Iin,threshold = (1 + e_mirror) I_ref + I_os - I_leak - s (sum of b_k g_in,k + h g_in,h) I_bias
 
+The latch offset is scaled with the bias. It comes mostly from load and coupling imbalance on vin and vref (see Area and layout), which the mirror currents overcome in proportion to themselves, so it is a fraction of the current rather than a fixed current. With no bias and no current at either port the leakage of the changeover and the DAC decides, and out is set to z_0 at sign 0 or z_1 at sign 1, after t_1nA.
+
 The supply current is idd = Iin + G_static Iref + Q_decision f_start + I_controller f_start / 400 kHz, with f_start taken from the last start period.
 
 ### Parameters
 
-The model bench (`scripts/model_bench.py`, the command bench `model`) measures every parameter but the controller's current in three block runs at the corner and seed of the run: bench/model_blocks.sp for the currents and thresholds and bench/model_delay.sp for the delay, both of the whole slicer, and bench/model_bias.sp, which steps iref from nothing with start held low. A bench sequencer in d_cosim takes the place of the controller, and zero-volt meters sit on the core's two ports and the DAC's two outputs. The means and sigmas below are over the 20 runs of `make model-records` at tt (extracted core).
+The model bench (`scripts/model_bench.py`, the command bench `model`) measures every parameter but the controller's current in four block runs at the corner and seed of the run: bench/model_blocks.sp for the currents and thresholds and bench/model_delay.sp for the delay, both of the whole slicer, bench/model_bias.sp, which steps iref from nothing with start held low, and bench/model_zero.sp, which holds iref at zero. A bench sequencer in d_cosim takes the place of the controller, and zero-volt meters sit on the core's two ports and the DAC's two outputs. The means and sigmas below are over the 20 runs of `make model-records` at tt (extracted core).
 
 | Parameter | Symbol | Measured from | Mean | Sigma |
 |---|---|---|---|---|
@@ -260,6 +262,7 @@ The model bench (`scripts/model_bench.py`, the command bench `model`) measures e
 | REF_HALF, IN_HALF | g_ref,h, g_in,h | the half cell alone on either side | 0.00232, 0.00214 | 0.00012, 0.00009 |
 | MIRROR_ERROR | e_mirror | thresholds searched at code +0 and +32, against the ref port's step | 0.0023 | 0.0089 |
 | LATCH_OFFSET | I_os | threshold at code +0 less (1 + e_mirror) I_ref | -5.0 nA | 11.7 nA |
+| OFFSET_BIAS | I_bias,os | the block run's delivered iref, where I_os is measured | 1.00 uA | |
 | NODE_TAU | tau_node | 3 dB point of the input pin's impedance (.ac) | 144 ns | 0.1 ns |
 | DECIDE_DELAY | t_1nA | start rising to out after steps to 4 and 16 nA above the threshold (bench/model_delay.sp, 1 ns steps), extrapolated to 1 nA | 87.3 ns | 4.3 ns |
 | REGENERATION_TAU | tau_reg | the same two steps | 11.5 ns | 1.4 ns |
@@ -267,6 +270,8 @@ The model bench (`scripts/model_bench.py`, the command bench `model`) measures e
 | DECISION_CHARGE | Q_decision | supply current over a period less the static part, over f_start | 3.19 pC | 0.04 pC |
 | BIAS_DEAD_CHARGE | Q_dead | charge delivered by iref when the input port reaches 1 % of its final current (bench/model_bias.sp) | 14.6 pC at tt | |
 | BIAS_CHARGE | Q_bias | the same run, from the 1 % and 0.1 % points | 3.51 pC at tt | |
+| DIODE_CHARGE | Q_diode | input port 1 and 3 periods after cal rises with iref held at zero, fitted to 1/I rising linearly in time (bench/model_zero.sp) | 17.6 fC at tt without mismatch (`make model-iref-late`) | |
+| ZERO_DECISION_SIGN0, ZERO_DECISION_SIGN1 | z_0, z_1 | majority of three comparisons at code +0 and at code -0, with iref held at zero and cal high from the operating point (bench/model_zero.sp) | 0 and 1 at tt without mismatch (the same run) | |
 | CONTROLLER_CURRENT | I_controller | the flow's power report after done (`make flow-power`) | 0.30 uA | |
 
 The threshold searches read the delivered iin, and the port currents come from settled windows, because the port meters also carry the latch's kickback whenever a decision differs from the one before. The delay comes from a short run of its own with 1 ns steps, because the 25 ns steps of the block run shorten the regeneration by a third (doc/failures.rst, "Decision time and the time step"). It is measured at 4 nA, not 1 nA, because after a low decision the threshold can sit up to about 1 nA above the one that a bisection finds. For design, the decision bench's figures above remain the reference.
@@ -291,7 +296,9 @@ These come from the CI run (model bench, extracted core, model_threshold met aga
 
 With the planted fault replica_cap_on_dummy (Crep on the dummy node, so calibration sees 300 fF less on `in` than use), the run without mismatch at ff_hot gave calibration_error_na = 7.27 nA: the transistors decided 0 on all nine comparisons at code +0 where the model decides 1 with 7.27 nA to spare. At tt the same fault changed no decision in two samples, because the detector's capacitance moves the calibration least there. threshold_error_na cannot see this fault, since it compares at the transistors' own code.
 
-The model's bias settling was compared with the transistors with rst_n released 50 us before iref arrives (`make model-iref-late`, doc/results/model_iref_late.md, first core layout). At tt and ff_hot both end at code +56 with every comparison alike. At ss_cold the transistors end at +56 and the model at -56: while the bias is zero the model decides by its own latch offset, measured at 1 uA, and the transistors decide otherwise. Both are full-scale wrong, as the port rule predicts.
+The model's bias settling and its decisions with no bias were compared with the transistors with rst_n released 50 us before iref arrives (`make model-iref-late`, doc/results/model_iref_late.md, extracted core and schematic blocks, no mismatch, seven votes). At tt, ss_cold and ff_hot the model ends at the transistors' code (+48 at each corner) and decides every comparison with cal high as they do.
+
+While rst_n is low, cal is low and the detector's iin flows through the input diode. When cal rises with no bias, Mr2 carries nothing and the diode alone recharges its gate, so the input port's current decays as 1/t below threshold, and the reference port carries only leakage. At ss_cold it was 9.4 nA one period after cal rose and 0.48 nA thirteen periods after (a longer run of bench/model_zero.sp outside CI). The transistors therefore decide 1 at every corner and code until the bias arrives. With both ports at their own leakage from the operating point, the decision depends on the sign and the corner: code +0 decides 0 and code -0 decides 1 at tt and ss_cold, and both decide 1 at ff_hot, where the input port's leakage alone is about 4.5 nA (the same runs). Before the latch offset was scaled with the bias, the model kept its full offset of +7.2 nA with no bias at ss_cold and ended at -56 against the transistors' +56 (first core layout, five votes).
 
 ### Records from the model
 
@@ -299,6 +306,6 @@ These were made on the first core layout with five votes a decision, and were no
 
 - Threshold against trim code, all 128 codes with the half cell on, parameters of tt sample 1 (`make model-records`, doc/results/model_trim_codes.md). The steps between adjacent levels are 2.00 to 4.50 nA, against 4 nA nominal; the two smallest are the carries from +39 to +40 and from +55 to +56.
 - Offset after calibration over 1,000 parameter sets drawn from the block statistics of the 20 tt runs (`make model-records`, doc/results/model_draws.md): 100.0 % within 12 nA, mean 0.35 nA, sigma 1.82 nA, extremes -6.25 and 5.25 nA, no search at a code extreme. The draws are independent, so the correlation between e_mirror and I_os is lost.
-- Residual after calibration against iref from 0.6 to 1.6 uA for each of the 20 parameter sets (`make model-records`, doc/results/model_iref.md): at most 6.25 nA in magnitude, at 1.6 uA, where half an LSB is 3.2 nA. The latch offset and time constants are held at their 1 uA values in this record.
+- Residual after calibration against iref from 0.6 to 1.6 uA for each of the 20 parameter sets (`make model-records`, doc/results/model_iref.md): at most 6.25 nA in magnitude, at 1.6 uA, where half an LSB is 3.2 nA. The latch offset and time constants are held at their 1 uA values in this record. The model now scales the latch offset with the bias, and the record was not run again.
 
 ![Threshold against trim code](plots/trim_threshold.png)
