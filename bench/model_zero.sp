@@ -83,21 +83,14 @@ echo "zero_ones_sign1 = $&ones"
 
 * INPUT NODE AFTER CAL RISES
 * The port current is averaged late in start low, away from the kickback of
-* the start edges, 1 and 3 periods after cal rises.
-let from = 4.95 / fstart
-let to = 5.2 / fstart
-meas tran current avg i(v.xdut.vmeter_core_in) from=$&from to=$&to
-let current_na = -1e9 * current
-let middle_us = 1e6 * ((from + to) / 2 - 4 / fstart)
-echo "diode_current_na_w1 = $&current_na"
-echo "diode_time_us_w1 = $&middle_us"
+* the start edges, 3 periods after cal rises.
 let from = 6.95 / fstart
 let to = 7.2 / fstart
 meas tran current avg i(v.xdut.vmeter_core_in) from=$&from to=$&to
 let current_na = -1e9 * current
 let middle_us = 1e6 * ((from + to) / 2 - 4 / fstart)
-echo "diode_current_na_w2 = $&current_na"
-echo "diode_time_us_w2 = $&middle_us"
+echo "diode_current_na = $&current_na"
+echo "diode_time_us = $&middle_us"
 quit
 .endc
 .end

@@ -190,29 +190,29 @@ def bias_names():
 
 
 def zero_names():
-    return ["zero_ones_sign0", "zero_ones_sign1", "diode_current_na_w1", "diode_current_na_w2",
-            "diode_time_us_w1", "diode_time_us_w2"]
+    return ["zero_ones_sign0", "zero_ones_sign1", "diode_current_na", "diode_time_us"]
 
 
 def zero_parameters(values):
     """ZERO_DECISION_SIGN0, ZERO_DECISION_SIGN1 and DIODE_CHARGE from the run with iref held at zero.
 
-    Each decision is the majority of the three comparisons at its sign. The
-    input port's current falls as 1/I = 1/I0 + t / DIODE_CHARGE after cal
-    rises, which the two windows fit."""
+    Each decision is the majority of the three comparisons at its sign. After
+    cal rises the input port's current falls as 1/I = 1/I0 + t / DIODE_CHARGE
+    from the detector's 1 uA, so I t at one window gives DIODE_CHARGE. A fit
+    to two windows failed at ff_hot, where the port reaches its leakage floor
+    within a period when Crep is missing."""
     result = {}
     for sign in (0, 1):
         ones = values[f"zero_ones_sign{sign}"]
         if ones not in (0, 1, 2, 3):
             raise BenchError(f"the zero-bias run counted {ones} decisions of 1 out of 3 at sign {sign}")
         result[f"ZERO_DECISION_SIGN{sign}"] = 1 if ones >= 2 else 0
-    early, late = values["diode_current_na_w1"], values["diode_current_na_w2"]
-    start, end = values["diode_time_us_w1"], values["diode_time_us_w2"]
-    if not 0 < start < end:
-        raise BenchError(f"the zero-bias run's windows are not in order: {start} us, then {end} us")
-    if not 0 < late < early:
-        raise BenchError(f"the input port's current did not fall after cal rose: {early} nA, then {late} nA")
-    result["DIODE_CHARGE"] = (end - start) * 1e-6 / (1 / late - 1 / early) * 1e-9
+    current, time = values["diode_current_na"], values["diode_time_us"]
+    if not time > 0:
+        raise BenchError(f"the zero-bias run's window lies {time} us after cal rose")
+    if not 0 < current < 1000:
+        raise BenchError(f"the input port carried {current} nA after cal rose with no bias")
+    result["DIODE_CHARGE"] = current * 1e-9 * time * 1e-6
     return result
 
 

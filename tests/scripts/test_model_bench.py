@@ -174,11 +174,9 @@ raises("bias not settled within its run", bench.bias_parameters, dict(bias_value
 raises("bias settled elsewhere", bench.bias_parameters, dict(bias_values, bias_final_na=600.0), 1e-6)
 
 # NO BIAS
-# 10 nA one period after cal rises and a diode charge of 20 fC give 1/I2 =
-# 1/10 nA + 5 us / 20 fC, so 2.857 nA three periods after.
-zero_values = {"zero_ones_sign0": 3.0, "zero_ones_sign1": 1.0, "diode_current_na_w1": 10.0,
-               "diode_current_na_w2": 1 / (0.1 + 5e-6 / 20e-15 * 1e-9), "diode_time_us_w1": 2.6875,
-               "diode_time_us_w2": 7.6875}
+# 2.6 nA 7.6875 us after cal rises gives 20 fC.
+zero_values = {"zero_ones_sign0": 3.0, "zero_ones_sign1": 1.0, "diode_current_na": 20e-15 / 7.6875e-6 * 1e9,
+               "diode_time_us": 7.6875}
 zero = bench.zero_parameters(zero_values)
 close("diode charge", zero["DIODE_CHARGE"], 20e-15, 0.001e-15)
 check("zero-bias decisions", (zero["ZERO_DECISION_SIGN0"], zero["ZERO_DECISION_SIGN1"]) == (1, 0), str(zero))
@@ -187,16 +185,15 @@ check("zero-bias decisions, other order", (other["ZERO_DECISION_SIGN0"], other["
       str(other))
 check("zero-bias decisions, unanimous", bench.zero_parameters(dict(zero_values, zero_ones_sign0=0.0,
                                                                    zero_ones_sign1=3.0))["ZERO_DECISION_SIGN1"] == 1)
-raises("input current rising after cal", bench.zero_parameters,
-       dict(zero_values, diode_current_na_w1=zero_values["diode_current_na_w2"], diode_current_na_w2=10.0))
-raises("input current gone", bench.zero_parameters, dict(zero_values, diode_current_na_w2=0.0))
-raises("windows out of order", bench.zero_parameters, dict(zero_values, diode_time_us_w1=7.6875, diode_time_us_w2=2.6875))
+raises("input current gone", bench.zero_parameters, dict(zero_values, diode_current_na=0.0))
+raises("input current of the wrong sign", bench.zero_parameters, dict(zero_values, diode_current_na=-2.6))
+raises("window before cal rose", bench.zero_parameters, dict(zero_values, diode_time_us=-7.6875))
 raises("four ones out of three", bench.zero_parameters, dict(zero_values, zero_ones_sign1=4.0))
 raises("a fraction of a decision", bench.zero_parameters, dict(zero_values, zero_ones_sign0=1.5))
 raises("zero-bias run log cut short", bench.figures, "zero_ones_sign0 = 3\nzero_ones_sign1 = 0\n",
        bench.zero_names(), "short")
 raises("zero-bias run log garbled", bench.figures,
-       "\n".join(f"{name} = {'x1' if name == 'diode_current_na_w2' else 1}" for name in bench.zero_names()),
+       "\n".join(f"{name} = {'x1' if name == 'diode_current_na' else 1}" for name in bench.zero_names()),
        bench.zero_names(), "garbled")
 
 # The latch offset of +7.2 nA at 1 uA, which ss_cold gave, with iref arriving
