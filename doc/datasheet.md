@@ -270,7 +270,7 @@ The model bench (`scripts/model_bench.py`, the command bench `model`) measures e
 | DECISION_CHARGE | Q_decision | supply current over a period less the static part, over f_start | 3.19 pC | 0.04 pC |
 | BIAS_DEAD_CHARGE | Q_dead | charge delivered by iref when the input port reaches 1 % of its final current (bench/model_bias.sp) | 14.6 pC at tt | |
 | BIAS_CHARGE | Q_bias | the same run, from the 1 % and 0.1 % points | 3.51 pC at tt | |
-| DIODE_CHARGE | Q_diode | input port 1 and 3 periods after cal rises with iref held at zero, fitted to 1/I rising linearly in time (bench/model_zero.sp) | 17.6 fC at tt without mismatch (`make model-iref-late`) | |
+| DIODE_CHARGE | Q_diode | input port current times the time since cal rose, 3 periods after cal rises from the detector's 1 uA with iref held at zero (bench/model_zero.sp) | 23.5 fC at tt without mismatch (`make model-iref-late`) | |
 | ZERO_DECISION_SIGN0, ZERO_DECISION_SIGN1 | z_0, z_1 | majority of three comparisons at code +0 and at code -0, with iref held at zero and cal high from the operating point (bench/model_zero.sp) | 0 and 1 at tt without mismatch (the same run) | |
 | CONTROLLER_CURRENT | I_controller | the flow's power report after done (`make flow-power`) | 0.30 uA | |
 
@@ -298,7 +298,7 @@ With the planted fault replica_cap_on_dummy (Crep on the dummy node, so calibrat
 
 The model's bias settling and its decisions with no bias were compared with the transistors with rst_n released 50 us before iref arrives (`make model-iref-late`, doc/results/model_iref_late.md, extracted core and schematic blocks, no mismatch, seven votes). At tt, ss_cold and ff_hot the model ends at the transistors' code (+48 at each corner) and decides every comparison with cal high as they do.
 
-While rst_n is low, cal is low and the detector's iin flows through the input diode. When cal rises with no bias, Mr2 carries nothing and the diode alone recharges its gate, so the input port's current decays as 1/t below threshold, and the reference port carries only leakage. At ss_cold it was 9.4 nA one period after cal rose and 0.48 nA thirteen periods after (a longer run of bench/model_zero.sp outside CI). The transistors therefore decide 1 at every corner and code until the bias arrives. With both ports at their own leakage from the operating point, the decision depends on the sign and the corner: code +0 decides 0 and code -0 decides 1 at tt and ss_cold, and both decide 1 at ff_hot, where the input port's leakage alone is about 4.5 nA (the same runs). Before the latch offset was scaled with the bias, the model kept its full offset of +7.2 nA with no bias at ss_cold and ended at -56 against the transistors' +56 (first core layout, five votes).
+While rst_n is low, cal is low and the detector's iin flows through the input diode. When cal rises with no bias, Mr2 carries nothing and the diode alone recharges its gate, so the input port's current decays as 1/t below threshold, and the reference port carries only leakage. At ss_cold it was 9.4 nA one period after cal rose and 0.48 nA thirteen periods after (a longer run of bench/model_zero.sp outside CI). The transistors therefore decide 1 at every corner and code until the bias arrives. With both ports at their own leakage from the operating point, the decision depends on the sign and the corner: code +0 decides 0 and code -0 decides 1 at tt and ss_cold, and both decide 1 at ff_hot, where the input port's leakage alone is about 4.5 nA (the same runs). With the planted fault replica_cap_on_dummy the port reaches that floor within a period at ff_hot, so DIODE_CHARGE is taken from one window, 3 periods after cal rises. Before the latch offset was scaled with the bias, the model kept its full offset of +7.2 nA with no bias at ss_cold and ended at -56 against the transistors' +56 (first core layout, five votes).
 
 ### Records from the model
 

@@ -22,6 +22,6 @@ bench/model_zero.sp, which holds iref at zero.
 
 | Run | BIAS_DEAD_CHARGE (pC) | BIAS_CHARGE (pC) | Half point, transistors (us) | Half point, model (us) | DIODE_CHARGE (fC) | ZERO_DECISION_SIGN0 | ZERO_DECISION_SIGN1 |
 |---|---|---|---|---|---|---|---|
-| tt_irefon_70u_rstperiod_8.0 | 14.60 | 3.51 | 16.43 | 17.03 | 17.6 | 0 | 1 |
-| ss_cold_irefon_70u_rstperiod_8.0 | 14.75 | 3.33 | 16.38 | 17.06 | 23.1 | 0 | 1 |
-| ff_hot_irefon_70u_rstperiod_8.0 | 11.94 | 3.87 | 15.58 | 14.63 | 43.8 | 1 | 1 |
+| tt_irefon_70u_rstperiod_8.0 | 14.60 | 3.51 | 16.43 | 17.03 | 23.5 | 0 | 1 |
+| ss_cold_irefon_70u_rstperiod_8.0 | 14.75 | 3.33 | 16.38 | 17.06 | 23.8 | 0 | 1 |
+| ff_hot_irefon_70u_rstperiod_8.0 | 11.94 | 3.87 | 15.58 | 14.63 | 36.2 | 1 | 1 |
