@@ -16,7 +16,7 @@ Cases 21 to 24 and 27 come from reading the work again after the core was
 drawn and every row met. Those review runs edited the extracted netlist of the
 core at ss_cold without mismatch, held calibrated codes at other temperatures
 and supplies, and made large input steps. One further reviewer who had no part
-in the work read the plan of the repairs. Cases 25 and 26 come from the
+in the work read the plan of the repairs. Cases 25, 26 and 28 come from the
 records made for the repairs.
 
 .. list-table::
@@ -293,8 +293,12 @@ records made for the repairs.
        14 periods with the input at iref + 8 nA after two periods at
        iref - 8 nA, where calib puts the trimmed threshold at +1.14 nA.
      - serious at the 1 MHz stretch rate, none at 400 kHz
-     - None yet. The cause is not known and stands on the pending list as
-       ``ports-1mhz-hold``.
+     - No circuit change. The record was made on the first core layout with
+       five votes. On the one-row core with seven votes both twins decided
+       both levels right at sf_low_hot and 1 MHz, so ``ports-1mhz-hold`` left
+       the pending list. The kickback into the diode nodes at each fall of
+       start, which leaves a memory of the last decision at 1 MHz, is not
+       cut yet.
      - ``make powerup-order`` (doc/results/powerup.md).
    * - 27
      - CI took 2,120 s against its aim of 30 minutes, with four block
@@ -309,3 +313,18 @@ records made for the repairs.
        .ci/run took 2,889 s on a clean clone of commit eb8eae7, still over
        the aim.
      - .ci/run prints its wall time and each bench's run times (README, CI).
+   * - 28
+     - With rst_n released 50 us before iref, the model ended at -56 at
+       ss_cold where the transistors ended at +56. The model kept its latch
+       offset, measured at 1 uA, with no bias. The transistors decided 1 on
+       the input diode's leftover detector current, which decays only as 1/t
+       below threshold once cal rises with no bias on Mr2.
+     - medium (a chip simulation that breaks the power-up rule)
+     - The model scales the latch offset with the bias, lets a falling diode
+       current decay by the weak-inversion law, and takes the decision with
+       no current at either port from two measured parameters.
+       bench/model_zero.sp measures all three in every model-bench run.
+     - ``make model-iref-late`` (doc/results/model_iref_late.md): +48 on
+       both sides at tt, ss_cold and ff_hot, no comparison decided otherwise.
+       model_threshold and model_calibration in CI.
+

@@ -461,7 +461,6 @@ Fix: seven votes, the fewest that keep the margin at every corner (6.75, 7.75
 and 8.00 nA). Done rises in period 58, and calib, decide, slice and power
 place their steps and windows 14 periods later.
 
-
 Latch offset with no bias in the model
 --------------------------------------
 
@@ -483,3 +482,16 @@ ZERO_DECISION_SIGN1. bench/model_zero.sp measures all three in each
 model-bench run. bench/iref_first.sp also had to move its steps and stop by 14
 periods for seven votes, since done now rises 57.75 periods after the
 release.
+
+Drift record that lost its stop
+-------------------------------
+
+``make drift-held`` writes each held deck from its sample's calib run deck
+and shortens the run by replacing the deck's stop line. Once calib chose its
+stop by start rate (91.5 periods at 400 kHz, 86.5 at 1 MHz), the line that
+scripts/drift.py looked for was gone, and the script stopped before any held
+run with "expected one run length in the run deck, found 0".
+
+Fix: the script now sets its own 46 periods just before the line that hands
+the stop to the transient, whatever the deck chose above it. The test case
+deck in tests/cases/drift follows the calib deck's current form.

@@ -60,7 +60,7 @@ The ports must be used by these rules:
 | 2 uA to iref - 8 nA | 0.8 us |
 | steps that stay on one side of iref | 0.6 us or less |
 
-The setup times are the worst of tt, ss_cold and ff_hot at iref 1 uA and 400 kHz, on the first core layout (`make input-setup`, doc/results/input_setup.md, extracted). Steps made 0.6 us ahead that cross the threshold were decided wrong at all three corners. Setup at 1 MHz and at 0.6 and 1.6 uA was not recorded.
+The setup times are the worst of tt, ss_cold and ff_hot at iref 1 uA and 400 kHz (`make input-setup`, doc/results/input_setup.md, extracted, seven votes). Steps made 0.6 us ahead that cross the threshold were decided wrong at all three corners. SETUP_CROSSINGS_TEXT Setup at 1 MHz and at 0.6 and 1.6 uA was not recorded.
 
 ## Power-up
 
@@ -73,7 +73,7 @@ iref must come first, then rst_n, and done follows 58 periods later. A decision 
 | done rises (58 periods after rst_n) | by 225 us | by 138 us |
 | first valid out | by 226.75 us | by 139 us |
 
-`make powerup-order` switched iref (0.6 uA) on 80 us before rst_n rose at sf_low_hot and sf_high_hot, the two crossings at which the gate line settled last, at 400 kHz and at 1 MHz (doc/results/powerup.md, first core layout, extracted). Every run ended on the same code as its twin with iref present from the operating point, and the gate line was within 0.001 mV of its final level at release. At sf_low_hot and 1 MHz both twins then decided iref + 8 nA wrong after two periods at iref - 8 nA. The comparator held its low decision for 14 periods in a rerun of that deck, and the cause is not known (`ports-1mhz-hold` on the pending list). The 1 MHz rate is a stretch aim. The record with rst_n released 50 us before iref arrives (`make iref-first`, doc/results/iref_late.md) ends at a full-scale wrong code with done high.
+`make powerup-order` switched iref (0.6 uA) on 80 us before rst_n rose at sf_low_hot and sf_high_hot, the two crossings at which the gate line settled last, at 400 kHz and at 1 MHz (doc/results/powerup.md, extracted, seven votes). The gate line was within 0.004 mV of its final level at release in every run, and every run decided iref - 8 nA and iref + 8 nA right after done. Three of the four pairs ended on the same code as their twin with iref present from the operating point. At sf_high_hot and 1 MHz the twins ended at +0 and -0, one LSB (2.4 nA) apart. Both decided the sign at code +0, where this crossing's threshold without mismatch lies close to zero (the calib deck at sf_high_hot, 0.6 uA and 400 kHz gives -1.81 nA before trim and -0.58 nA after it at code +0), and a gate line within 0.004 mV of its final level moves Mr2 by less than 0.1 nA. We therefore take it as a tie of the sign decision, not a bias that had not settled, although the threshold with cal high at 1 MHz was not measured. On the first core layout the comparator at sf_low_hot and 1 MHz held a low decision for 14 periods after two periods at iref - 8 nA. On the one-row core it decided both levels right in both twins. The 1 MHz rate is a stretch aim. The record with rst_n released 50 us before iref arrives (`make iref-first`, doc/results/iref_late.md) ends at a full-scale wrong code with done high.
 
 ## Operating conditions and corners
 
@@ -110,7 +110,7 @@ Typ is the figure at tt, and min and max span the three corners. Where a row has
 | Decision time, start rising to out at half supply | 1 nA overdrive, no mismatch | 74.4 | 87.3 | 90.1 | ns | `make decision-overdrive` | extracted |
 | Decision time at the worst crossing (sf, 1.62 V, 70 C) | 1 nA overdrive, no mismatch | | | 99.3 | ns | `make crossings` | extracted |
 | Supply current after calibration, analog blocks and interface cells, without the controller | 400 kHz, iref 1 uA, no mismatch | 5.10 | 5.16 | 5.35 | uA | `make supply-rate` | extracted |
-| Supply current of the controller after done | 400 kHz, typical Liberty, five votes | | 0.30 | | uA | `make flow-power` | routed layout |
+| Supply current of the controller after done | 400 kHz, typical Liberty | | 0.30 | | uA | `make flow-power` | routed layout |
 | Input-referred noise, S-curve estimate | iref 1 uA, 400 kHz, no mismatch | 2.23 | 2.26 | 2.46 | nA rms | `make scurve` | extracted |
 | Input-referred noise, .noise estimate | iref 1 uA, no mismatch | 2.79 | 2.79 | 3.27 | nA rms | `make noise-records` | extracted |
 | Core area, bounding box | quell_core only | | 1334 | | um2 | CI run, quell_core lvs | layout |
@@ -140,16 +140,16 @@ The controller, quell_sar, works on the falling edges of start. While rst_n is l
 
 Each decision is the majority of seven comparisons, because the sampled reset noise can flip a single comparison near the threshold. Seven is the fewest that keeps the offset's 99.9 % point within 8 nA in a model record with the comparator's measured noise on every comparison (see Noise). A trial bit is kept while the comparator still decides as it did at code +0. The search alone truncates, so the half-LSB cell on the sign's side centres the residual within half an LSB. Done rises in period 58 at every corner against the specification's limit of 80 (CI run, calib, extracted). A new pulse on rst_n clears the code and calibrates again.
 
-The calibration trims the offset at its own temperature and supply. Held afterwards, the threshold moves as below over 20 mismatch samples at tt, calibrated at 27 C and 1.8 V (`make drift`, doc/results/drift.md, first core layout, extracted). The temperature part follows the trim code, because the code's current and the offset that it cancels drift differently.
+The calibration trims the offset at its own temperature and supply. Held afterwards, the threshold moves as below over 20 mismatch samples at tt, calibrated at 27 C and 1.8 V (`make drift`, doc/results/drift.md, extracted, seven votes). The temperature part follows the trim code, because the code's current and the offset that it cancels drift differently.
 
 | Held at | Change at code 0 (nA) | Slope (nA per LSB of code) | Range over the samples (nA) |
 |---|---|---|---|
-| 0 C, 1.8 V | -1.00 | -0.249 | -3.50 to 1.84 |
-| 70 C, 1.8 V | 1.38 | 0.337 | -2.09 to 4.73 |
-| 27 C, 1.62 V | 0.59 | -0.062 | -0.50 to 2.07 |
-| 27 C, 1.98 V | -1.61 | 0.081 | -2.67 to -0.71 |
+| 0 C, 1.8 V | -0.87 | -0.268 | -2.78 to 0.55 |
+| 70 C, 1.8 V | 1.30 | 0.338 | -0.69 to 4.01 |
+| 27 C, 1.62 V | 1.04 | -0.093 | -0.73 to 2.01 |
+| 27 C, 1.98 V | -2.04 | 0.087 | -3.41 to -1.21 |
 
-The largest held threshold was 5.1 nA from iref. Drift at the other corners and with temperature and supply changed together was not recorded.
+The largest held threshold was 7.65 nA from iref (sample 12, code +7.5, held at 70 C). Drift at the other corners and with temperature and supply changed together was not recorded.
 
 ## Noise
 
@@ -213,13 +213,13 @@ The supply current is the mean of i(vdd) over eight start periods after done, fo
 
 From 100 kHz to 1 MHz the current rises by 0.55 to 0.81 uA.
 
-The controller's share comes from OpenSTA's power report on the routed controller with its extracted parasitics, at the typical Liberty corner and 400 kHz (`make flow-power`). Once done is set it draws 0.30 uA, most of it in the clock pins of its flip-flops, and 0.42 uA while it calibrates. With it the whole slicer draws about 5.46 uA at tt and 400 kHz, against the specification's limit of 16 uA. The report was made at 400 kHz only, so the other rates carry no controller share.
+The controller's share comes from OpenSTA's power report on the routed controller with its extracted parasitics, at the typical Liberty corner and 400 kHz (`make flow-power`). Once done is set it draws 0.30 uA, most of it in the clock pins of its flip-flops, and 0.38 uA while it calibrates. With it the whole slicer draws about 5.46 uA at tt and 400 kHz, against the specification's limit of 16 uA. The report was made at 400 kHz only, so the other rates carry no controller share.
 
 ![Supply current against start rate](plots/supply_rate.png)
 
 ## Area and layout
 
-quell_core is drawn in Magic (doc/layout.rst). Its bounding box is 87.2 um by 15.3 um (1334 um2). Each mirror lies in its own half of one row, with its two outputs one column either side of its own diode, a dummy at each end of the row and every unit at the same distance from the well edges, so a linear gradient leaves each mirror's ratio unchanged. The latch, the start switches and the reset switches are placed as mirror images about the vertical axis. vin and vref couple to each supply, to start, and to in and ref together within 0.017 fF of each other (`make core-balance`), and the extracted threshold without mismatch lies 0.50 nA from the schematic's at tt, ss_cold and ff_hot (`make core-threshold`). The threshold moves about 20 nA for each fF of imbalance on vin or vref and 80 nA for each fF between start and vref (`make core-coupling`), so every block that touches vin and vref must keep their loads equal within 0.02 fF. The controller, placed and routed with sky130_fd_sc_hd, takes a die of 69.1 um by 69.1 um (4777 um2) with 1544 um2 of cells (`make flow-power`). quell_outlatch, quell_refbias, quell_trimdac and quell_calsw have no layout yet, so the area of the whole slicer is not known.
+quell_core is drawn in Magic (doc/layout.rst). Its bounding box is 87.2 um by 15.3 um (1334 um2). Each mirror lies in its own half of one row, with its two outputs one column either side of its own diode, a dummy at each end of the row and every unit at the same distance from the well edges, so a linear gradient leaves each mirror's ratio unchanged. The latch, the start switches and the reset switches are placed as mirror images about the vertical axis. vin and vref couple to each supply, to start, and to in and ref together within 0.017 fF of each other (`make core-balance`), and the extracted threshold without mismatch lies 0.50 nA from the schematic's at tt, ss_cold and ff_hot (`make core-threshold`). The threshold moves about 20 nA for each fF of imbalance on vin or vref and 80 nA for each fF between start and vref (`make core-coupling`), so every block that touches vin and vref must keep their loads equal within 0.02 fF. The controller, placed and routed with sky130_fd_sc_hd, takes a die of 67.0 um by 67.0 um (4489 um2) with 1465 um2 of cells (`make flow-power`). quell_outlatch, quell_refbias, quell_trimdac and quell_calsw have no layout yet, so the area of the whole slicer is not known.
 
 ![Layout of quell_core](quell_core_layout.png)
 
