@@ -52,61 +52,51 @@ powerup-order: all
 # INPUT SETUP TIME
 # Steps from 0, 0.3 and 2 uA to iref plus or minus 8 nA, after a calibration at
 # iref 1 uA and 400 kHz, with the step made a swept lead before start rises.
-# input-setup-table writes the record from the runs that are there.
-SETUP_RUNS := $(PORTS_RUNS)/setup
-
-.PHONY: input-setup-table
-
-input-setup: all
-	@rm -rf $(SETUP_RUNS); mkdir -p $(SETUP_RUNS)
-	cp $(BUILD)/layout/quell_core.gds $(SETUP_RUNS)/quell_core.gds
-	status=0; signoff sim $(PORTS_CONFIG) setup --corner $(SETUP_CORNERS) --samples 0 -j $(PORTS_JOBS) \
-	  -D core_layout=$(SETUP_RUNS)/quell_core.gds --at lead=$(SETUP_LEADS) \
-	  --out $(SETUP_RUNS)/sim > $(SETUP_RUNS)/sim.log 2>&1 || status=1; $(MAKE) input-setup-table || status=1; exit $$status
-
-input-setup-table:
-	@status=0; runs=$(SETUP_RUNS); \
-	python3 scripts/port_records.py setup $$runs/sim $$runs/table.md $(subst $(ports_comma), ,$(SETUP_CORNERS)) || status=1; \
-	{ \
-	echo "# Input setup time against step size"; \
-	echo; \
-	echo "Written by \`make input-setup\` (mk/ports.mk) from bench/setup.sp in bench/ports.toml, at iref 1 uA and 400 kHz. $$($(PORTS_SOURCE))"; \
-	echo; \
-	echo "After done the detector current is held at each starting level for four periods (10 us) and then stepped to its target, with a 2 ns edge, the lead before start rises. Its decision is read 0.1 period before the next start rise. Starting at 0 uA the pin still delivers about 8 nA, because the Norton resistor follows the pin voltage. The setup time of a step is the shortest lead from which it was decided right at every longer lead that was run."; \
-	echo; \
-	cat $$runs/table.md 2>/dev/null || echo "No table: see $$runs/sim.log."; \
-	} > doc/results/input_setup.md; \
-	cat doc/results/input_setup.md; exit $$status
-
-# INPUT SETUP AT THE CROSSINGS
-# The same steps at leads about the stated setup time, at every crossing of
-# bench/crossings.toml.
-SETUP_CROSSINGS_CONFIG := bench/crossings.toml
+# input-setup runs at the three corners, input-setup-crossings at every
+# crossing of bench/crossings.toml with leads about the stated setup time. Each
+# table target writes its record from the runs that are there.
 SETUP_CROSSINGS := slow_cold,fast_hot_low_supply,slow_cold_passives_low,fast_hot_passives_high,sf_low_cold,sf_low_hot,sf_high_cold,sf_high_hot,fs_low_cold,fs_low_hot,fs_high_cold,fs_high_hot
 SETUP_CROSSINGS_LEADS := 1u,1.1u,1.2u,1.3u
-SETUP_CROSSINGS_RUNS := $(PORTS_RUNS)/setup_crossings
+SETUP_STEPS := After done the detector current is held at each starting level for four periods (10 us) and then stepped to its target, with a 2 ns edge, the lead before start rises. Its decision is read 0.1 period before the next start rise. Starting at 0 uA the pin still delivers about 8 nA, because the Norton resistor follows the pin voltage. The setup time of a step is the shortest lead from which it was decided right at every longer lead that was run.
 
-.PHONY: input-setup-crossings input-setup-crossings-table
+.PHONY: input-setup-table input-setup-crossings input-setup-crossings-table
 
-input-setup-crossings: all
-	@rm -rf $(SETUP_CROSSINGS_RUNS); mkdir -p $(SETUP_CROSSINGS_RUNS)
-	cp $(BUILD)/layout/quell_core.gds $(SETUP_CROSSINGS_RUNS)/quell_core.gds
-	status=0; signoff sim $(SETUP_CROSSINGS_CONFIG) setup --corner $(SETUP_CROSSINGS) --samples 0 -j $(PORTS_JOBS) \
-	  -D core_layout=$(SETUP_CROSSINGS_RUNS)/quell_core.gds --at lead=$(SETUP_CROSSINGS_LEADS) \
-	  --out $(SETUP_CROSSINGS_RUNS)/sim > $(SETUP_CROSSINGS_RUNS)/sim.log 2>&1 || status=1; \
-	  $(MAKE) input-setup-crossings-table || status=1; exit $$status
+input-setup input-setup-table: SETUP_CONFIG := $(PORTS_CONFIG)
+input-setup input-setup-table: SETUP_AT := $(SETUP_CORNERS)
+input-setup input-setup-table: SETUP_LEAD_LIST := $(SETUP_LEADS)
+input-setup input-setup-table: SETUP_RUNS := $(PORTS_RUNS)/setup
+input-setup input-setup-table: SETUP_RECORD := doc/results/input_setup.md
+input-setup input-setup-table: SETUP_TITLE := Input setup time against step size
+input-setup input-setup-table: SETUP_SOURCE := Written by \`make input-setup\` (mk/ports.mk) from bench/setup.sp in bench/ports.toml, at iref 1 uA and 400 kHz.
 
-input-setup-crossings-table:
-	@status=0; runs=$(SETUP_CROSSINGS_RUNS); \
-	python3 scripts/port_records.py setup $$runs/sim $$runs/table.md $(subst $(ports_comma), ,$(SETUP_CROSSINGS)) || status=1; \
+input-setup-crossings input-setup-crossings-table: SETUP_CONFIG := bench/crossings.toml
+input-setup-crossings input-setup-crossings-table: SETUP_AT := $(SETUP_CROSSINGS)
+input-setup-crossings input-setup-crossings-table: SETUP_LEAD_LIST := $(SETUP_CROSSINGS_LEADS)
+input-setup-crossings input-setup-crossings-table: SETUP_RUNS := $(PORTS_RUNS)/setup_crossings
+input-setup-crossings input-setup-crossings-table: SETUP_RECORD := doc/results/input_setup_crossings.md
+input-setup-crossings input-setup-crossings-table: SETUP_TITLE := Input setup time at the crossings
+input-setup-crossings input-setup-crossings-table: SETUP_SOURCE := Written by \`make input-setup-crossings\` (mk/ports.mk) from bench/setup.sp in bench/crossings.toml, at iref 1 uA and 400 kHz.
+
+input-setup input-setup-crossings: all
+	@rm -rf $(SETUP_RUNS); mkdir -p $(SETUP_RUNS)
+	cp $(BUILD)/layout/quell_core.gds $(SETUP_RUNS)/quell_core.gds
+	status=0; signoff sim $(SETUP_CONFIG) setup --corner $(SETUP_AT) --samples 0 -j $(PORTS_JOBS) \
+	  -D core_layout=$(SETUP_RUNS)/quell_core.gds --at lead=$(SETUP_LEAD_LIST) \
+	  --out $(SETUP_RUNS)/sim > $(SETUP_RUNS)/sim.log 2>&1 || status=1; $(MAKE) $@-table || status=1; exit $$status
+
+input-setup-table input-setup-crossings-table:
+	@status=0; runs=$(SETUP_RUNS); \
+	python3 scripts/port_records.py setup $$runs/sim $$runs/table.md $(subst $(ports_comma), ,$(SETUP_AT)) || status=1; \
 	{ \
-	echo "# Input setup time at the crossings"; \
+	echo "# $(SETUP_TITLE)"; \
 	echo; \
-	echo "Written by \`make input-setup-crossings\` (mk/ports.mk) from bench/setup.sp in bench/crossings.toml, at iref 1 uA and 400 kHz, with the steps, timing and reading of doc/results/input_setup.md at leads of 1.0 to 1.3 us. $$($(PORTS_SOURCE))"; \
+	echo "$(SETUP_SOURCE) $$($(PORTS_SOURCE))"; \
+	echo; \
+	echo "$(SETUP_STEPS)"; \
 	echo; \
 	cat $$runs/table.md 2>/dev/null || echo "No table: see $$runs/sim.log."; \
-	} > doc/results/input_setup_crossings.md; \
-	cat doc/results/input_setup_crossings.md; exit $$status
+	} > $(SETUP_RECORD); \
+	cat $(SETUP_RECORD); exit $$status
 
 # DRIFT AFTER CALIBRATION
 # Each sample is calibrated at tt, 1.8 V and 27 C. Its run deck is then run

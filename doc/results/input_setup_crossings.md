@@ -1,6 +1,8 @@
 # Input setup time at the crossings
 
-Written by `make input-setup-crossings` (mk/ports.mk) from bench/setup.sp in bench/crossings.toml, at iref 1 uA and 400 kHz, with the steps, timing and reading of doc/results/input_setup.md at leads of 1.0 to 1.3 us. The record was written at commit 5acd122. Its runs used the extracted quell_core (capacitance only, netlist digest 1e3ccaaae1), with the other blocks from their schematics and the controller in d_cosim, without mismatch unless samples are named.
+Written by `make input-setup-crossings` (mk/ports.mk) from bench/setup.sp in bench/crossings.toml, at iref 1 uA and 400 kHz. The record was written at commit 977bc31. Its runs used the extracted quell_core (capacitance only, netlist digest 1e3ccaaae1), with the other blocks from their schematics and the controller in d_cosim, without mismatch unless samples are named.
+
+After done the detector current is held at each starting level for four periods (10 us) and then stepped to its target, with a 2 ns edge, the lead before start rises. Its decision is read 0.1 period before the next start rise. Starting at 0 uA the pin still delivers about 8 nA, because the Norton resistor follows the pin voltage. The setup time of a step is the shortest lead from which it was decided right at every longer lead that was run.
 
 | Corner | Lead (ns) | 0 uA to iref + 8 nA | 0 uA to iref - 8 nA | 0.3 uA to iref + 8 nA | 0.3 uA to iref - 8 nA | 2 uA to iref + 8 nA | 2 uA to iref - 8 nA |
 |---|---|---|---|---|---|---|---|
