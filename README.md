@@ -48,7 +48,7 @@ make test       # own tests, then signoff run on every configuration in signoff/
 | Signal | Direction | Level | Description |
 |---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V | one supply for the analog blocks and the controller |
-| iin | input | vdd minus one PMOS VGS | the detector sinks its current from this pin, with 200 to 450 fF of output capacitance; a step across the threshold needs 0.8 to 1.1 us of setup before start rises |
+| iin | input | vdd minus one PMOS VGS | the detector sinks its current from this pin, with 200 to 450 fF of output capacitance; a step across the threshold needs 0.8 to 1.1 us of setup before start rises, 1.1 us at every crossing |
 | iref | input | one NMOS VGS plus a cascode | the reference current is sourced into this pin, 0.6 to 1.6 uA |
 | start | input | CMOS | 400 kHz, 50 % duty; low is reset, high is compare |
 | rst_n | input | CMOS | low runs untrimmed and clears the code; rising starts a calibration, at least 80 us after iref is present |
@@ -93,7 +93,7 @@ The core (quell_core) is drawn in Magic. Every slicer row below simulates its ex
 | flow_slack_slow, 5 % derate, 400 kHz | at least 0 ns | 0.810 ns | | | flow | routed layout |
 | flow_slack_fast, 5 % derate, 400 kHz | at least 0 ns | 0.259 ns | | | flow | routed layout |
 
-The supply current is that of the analog blocks and the interface cells. The controller runs in d_cosim and draws nothing there. Its own share after done is 0.30 uA in OpenSTA's power report of the routed controller at 400 kHz (`make flow-power`, made with five votes), so the whole slicer draws about 5.46 uA at tt.
+The supply current is that of the analog blocks and the interface cells. The controller runs in d_cosim and draws nothing there. Its own share after done is 0.30 uA in OpenSTA's power report of the routed controller at 400 kHz (`make flow-power`), so the whole slicer draws about 5.46 uA at tt.
 
 quell_core's own configuration passed drc (Magic's full rules and the kit's KLayout deck), lvs and pex, and ended in SIGNOFF PASS. Its faults `mirror_gate_jog_missing` (a layout slip) and `reference_mirror_unit_missing` (the same unit left out of the schematic) were caught by lvs. In the slicer configuration `dac_sign_gates_swapped` was caught by main_function_tt (6 bit errors), `keep_rule_inverted_for_sign_one` by logic_bench (27 of 42 cases failed), and `replica_cap_on_dummy` by model_calibration_ff_hot (7.27 nA: the transistors decided 0 on all nine comparisons at code +0 that the model decides 1). `reference_mirror_unit_missing` is a listed miss in the slicer configuration, because no slicer bench simulates the core's schematic. The slicer configuration ended in SIGNOFF OPEN, with only that listed miss failing.
 
@@ -106,19 +106,19 @@ These take longer than CI allows. Each is a make target that writes its table in
 | Target | What | Netlist |
 |---|---|---|
 | `make core-balance`, `make core-threshold`, `make core-coupling` | coupling of vin and vref to the supplies, start, in and ref; the core's threshold without mismatch against the schematic's at every corner; the threshold against added coupling at ss_cold | one-row core, and schematic |
-| `make decision-overdrive`, `make supply-rate` | decision time against overdrive, supply current against start rate, every corner | one-row core |
-| `make crossings` | decision, bias and decide at twelve crossings of process, supply and temperature | one-row core |
-| `make calib-cdet` | offset after trim with the detector at 0 to 600 fF, every corner | one-row core |
+| `make decision-overdrive`, `make supply-rate` | decision time against overdrive, supply current against start rate, every corner | one-row core (supply-rate with five votes) |
+| `make crossings` | decision, bias and decide at twelve crossings of process, supply and temperature | one-row core, five votes |
+| `make calib-cdet` | offset after trim with the detector at 0 to 600 fF, every corner | one-row core, five votes |
 | `make scurve`, `make noise-records` | comparator sigma from S-curves and the .noise estimate, every corner, groups at tt | one-row core (the S-curve convergence runs tt_fine and tt_window were not rerun) |
 | `make noise-votes` | offset after calibration with the measured noise on every comparison, 5000 drawn parameter sets a corner at 1, 3, 5 and 7 votes | one-row core, then model |
-| `make powerup-order`, `make input-setup`, `make drift` | iref 80 us before rst_n at the slowest crossings; input setup time against step size; threshold held after calibration over temperature and supply, 20 samples at tt | first layout, five votes |
-| `make model-iref-late` | model against transistors with rst_n released 50 us before iref | first layout, then model |
-| `make model-records` | 20 model-bench runs at tt, then from the model: threshold against all 128 codes, offset over 1,000 drawn parameter sets, residual against iref | first layout, then model |
+| `make powerup-order`, `make input-setup`, `make input-setup-crossings`, `make drift` | iref 80 us before rst_n at the slowest crossings; input setup time against step size at three corners, and about the stated setup time at twelve crossings; threshold held after calibration over temperature and supply, 20 samples at tt | one-row core |
+| `make model-iref-late` | model against transistors with rst_n released 50 us before iref | one-row core, then model |
+| `make model-records` | 20 model-bench runs at tt, then from the model: threshold against all 128 codes, offset over 1,000 drawn parameter sets, residual against iref | one-row core, then model |
 | `make calib-repulse`, `make bias-dc`, `make iref-first` | second rst_n pulse, bias and DAC settling, iref order | schematic, from before the layout |
-| `make flow`, `make flow-gatesim`, `make flow-power` | the controller's OpenROAD flow alone, its routed netlist against the RTL's bench in Icarus, its power report | routed layout, five votes |
+| `make flow`, `make flow-gatesim`, `make flow-power` | the controller's OpenROAD flow alone, its routed netlist against the RTL's bench in Icarus, its power report | routed layout |
 | `make plots` | the datasheet's plots in doc/plots, from the recorded tables and a CI run's values.csv | |
 
-The records marked "five votes" ran before the controller took seven, and were not run again. In a noiseless run every vote of a decision is alike, so their codes and their figures after done should not depend on the number of votes, but their calibrations took 44 periods, not 58.
+The records marked "five votes" ran before the controller took seven, and were not run again. In a noiseless run every vote of a decision is alike, so their codes and their figures after done should not depend on the number of votes, but their calibrations took 44 periods, not 58. The others that calibrate ran with seven.
 
 ## CI
 

@@ -60,7 +60,7 @@ The ports must be used by these rules:
 | 2 uA to iref - 8 nA | 0.8 us |
 | steps that stay on one side of iref | 0.6 us or less |
 
-The setup times are the worst of tt, ss_cold and ff_hot at iref 1 uA and 400 kHz (`make input-setup`, doc/results/input_setup.md, extracted, seven votes). Steps made 0.6 us ahead that cross the threshold were decided wrong at all three corners. SETUP_CROSSINGS_TEXT Setup at 1 MHz and at 0.6 and 1.6 uA was not recorded.
+The setup times are the worst of tt, ss_cold and ff_hot at iref 1 uA and 400 kHz (`make input-setup`, doc/results/input_setup.md, extracted, seven votes). Steps made 0.6 us ahead that cross the threshold were decided wrong at all three corners. At the twelve crossings of process, supply and temperature every step was decided right from a lead of 1.1 us, and the step from 0 uA to iref + 8 nA needed more than 1.0 us at four of them, each with fast NMOS at 70 C (`make input-setup-crossings`, doc/results/input_setup_crossings.md, extracted). Setup at 1 MHz and at 0.6 and 1.6 uA was not recorded.
 
 ## Power-up
 
