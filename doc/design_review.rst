@@ -276,7 +276,9 @@ records made for the repairs.
      - The port table gives the setup time by starting level: 1.1 us from
        0 uA, 0.9 us from 0.3 uA and 0.8 us from 2 uA. No circuit change was
        tried.
-     - ``make input-setup`` (doc/results/input_setup.md).
+     - ``make input-setup`` (doc/results/input_setup.md), and ``make
+       input-setup-crossings`` (doc/results/input_setup_crossings.md), where
+       every step was decided right from 1.1 us at all twelve crossings.
    * - 25
      - The offset budget added its terms linearly, although the worst cases
        do not coincide, and the votes had no record behind them.
