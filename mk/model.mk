@@ -13,8 +13,8 @@ MODEL_JOBS := 2
 model-runs: all
 	signoff sim signoff/slicer.toml model --corner tt --samples $(MODEL_SAMPLES) -j $(MODEL_JOBS) \
 	  > $(BUILD)/model-runs.log 2>&1 || { tail -n 20 $(BUILD)/model-runs.log; exit 1; }
-	rm -rf $(MODEL_RUNS) && mkdir -p $(dir $(MODEL_RUNS))
-	cp -r $(BUILD)/signoff/slicer.sim.model/spec/model $(MODEL_RUNS)
+	rm -rf $(MODEL_RUNS) && mkdir -p $(MODEL_RUNS)
+	cp -r $(BUILD)/signoff/slicer.sim.model/spec/model/tt_sample_* $(MODEL_RUNS)/
 
 model-records: model-runs
 	python3 scripts/model_records.py codes $(MODEL_RUNS)/tt_sample_1 doc/results/model_trim_codes.md

@@ -62,6 +62,11 @@ def model_parameter_names():
     return [name for name in names if name not in ("NOISE", "CONTROLLER_CURRENT")]
 
 
+def model_integer_names():
+    text = (ROOT / "model" / "quell_slicer_model.sv").read_text()
+    return re.findall(r"^\s*parameter int\s+([A-Z_0-9]+)", text, re.M)
+
+
 def read_runs(folder):
     if not pathlib.Path(folder).is_dir():
         raise RecordError(f"{folder} is not a folder")
@@ -80,9 +85,13 @@ def statistics_of(parameter_sets):
                    statistics.stdev(values[name] for values in parameter_sets)) for name in names}
 
 
+# Only the model's real parameters are drawn. The integer ones, the decisions
+# with no bias, keep the model's defaults, since they act only without iref.
 def draw(stats, count, seed):
     generator = random.Random(seed)
-    return [{name: generator.gauss(mean, sigma) for name, (mean, sigma) in stats.items()} for _ in range(count)]
+    integers = set(model_integer_names())
+    return [{name: generator.gauss(mean, sigma) for name, (mean, sigma) in stats.items() if name not in integers}
+            for _ in range(count)]
 
 
 # BENCH
@@ -240,7 +249,8 @@ def draws(runs, output):
             "",
             "| Parameter | Mean | Sigma |",
             "|---|---|---|"]
-    text += [f"| {name} | {mean:.6g} | {sigma:.3g} |" for name, (mean, sigma) in stats.items()]
+    text += [f"| {name} | {mean:.6g} | {sigma:.3g} |" for name, (mean, sigma) in stats.items()
+             if name not in model_integer_names()]
     pathlib.Path(output).write_text("\n".join(text) + "\n")
 
 
@@ -252,7 +262,7 @@ def iref_sweep(runs, output):
             "",
             f"Made by `make model-records`, which runs `scripts/model_records.py iref {runs} {output}`, from",
             "the real-number model with the parameters of each model-bench run in that folder (extracted core). The reference branches, the",
-            "DAC cells and the mirror error scale with iref in the model; the latch offset, the leak and the",
+            "DAC cells, the mirror error and the latch offset scale with iref in the model; the leak and the",
             "time constants stay at their values at 1 uA. The residual is the threshold after calibration",
             "less iref, in nA, and half an LSB is iref/500.",
             "",

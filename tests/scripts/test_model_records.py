@@ -57,6 +57,8 @@ raises("one run only", records.statistics_of, [{"A": 1.0}])
 first = records.draw({"A": (1.0, 0.5)}, 3, 7)
 check("seeded draws repeat", first == records.draw({"A": (1.0, 0.5)}, 3, 7))
 check("draws differ", len({values["A"] for values in first}) == 3)
+integer = records.draw({"LATCH_OFFSET": (1e-9, 1e-9), "ZERO_DECISION_SIGN0": (0.4, 0.5)}, 2, 7)
+check("integer parameters not drawn", all(set(values) == {"LATCH_OFFSET"} for values in integer), str(integer))
 
 # BENCH OUTPUT
 good = "point 1 window_ok 1 threshold_na -0.2500 sign 1 magnitude 9\npoint 0 window_ok 0 threshold_na 3.7500 sign 0 magnitude 63\n"

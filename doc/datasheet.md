@@ -254,24 +254,24 @@ The model bench (`scripts/model_bench.py`, the command bench `model`) measures e
 
 | Parameter | Symbol | Measured from | Mean | Sigma |
 |---|---|---|---|---|
-| REFERENCE_GAIN | G_ref | ref port at code +0, over iref | 0.99970 | 0.00077 |
-| COPY_GAIN | G_copy | input port with cal high, over iref | 0.99951 | 0.00109 |
-| INPUT_LEAK | I_leak | input port less the delivered iin at code +0 | -0.59 nA | 0.67 nA |
-| REF_BIT0 to REF_BIT5 | g_ref,k | DAC meter on ref with each bit alone, sign 0 | 0.00393 to 0.1280 | 0.00011 to 0.0031 |
-| IN_BIT0 to IN_BIT5 | g_in,k | DAC meter on in with each bit alone, sign 1 | 0.00390 to 0.1280 | 0.00010 to 0.0031 |
-| REF_HALF, IN_HALF | g_ref,h, g_in,h | the half cell alone on either side | 0.00232, 0.00214 | 0.00012, 0.00009 |
-| MIRROR_ERROR | e_mirror | thresholds searched at code +0 and +32, against the ref port's step | 0.0023 | 0.0089 |
-| LATCH_OFFSET | I_os | threshold at code +0 less (1 + e_mirror) I_ref | -5.0 nA | 11.7 nA |
+| REFERENCE_GAIN | G_ref | ref port at code +0, over iref | 0.99965 | 0.00111 |
+| COPY_GAIN | G_copy | input port with cal high, over iref | 0.99963 | 0.00107 |
+| INPUT_LEAK | I_leak | input port less the delivered iin at code +0 | -0.68 nA | 0.72 nA |
+| REF_BIT0 to REF_BIT5 | g_ref,k | DAC meter on ref with each bit alone, sign 0 | 0.00409 to 0.1292 | 0.00021 to 0.0029 |
+| IN_BIT0 to IN_BIT5 | g_in,k | DAC meter on in with each bit alone, sign 1 | 0.00410 to 0.1292 | 0.00020 to 0.0030 |
+| REF_HALF, IN_HALF | g_ref,h, g_in,h | the half cell alone on either side | 0.00231, 0.00216 | 0.00016, 0.00009 |
+| MIRROR_ERROR | e_mirror | thresholds searched at code +0 and +32, against the ref port's step | 0.0035 | 0.0086 |
+| LATCH_OFFSET | I_os | threshold at code +0 less (1 + e_mirror) I_ref | -5.4 nA | 8.7 nA |
 | OFFSET_BIAS | I_bias,os | the block run's delivered iref, where I_os is measured | 1.00 uA | |
-| NODE_TAU | tau_node | 3 dB point of the input pin's impedance (.ac) | 144 ns | 0.1 ns |
-| DECIDE_DELAY | t_1nA | start rising to out after steps to 4 and 16 nA above the threshold (bench/model_delay.sp, 1 ns steps), extrapolated to 1 nA | 87.3 ns | 4.3 ns |
-| REGENERATION_TAU | tau_reg | the same two steps | 11.5 ns | 1.4 ns |
-| STATIC_GAIN | G_static | supply current late in start low, less Iin, over iref | 2.848 | 0.010 |
+| NODE_TAU | tau_node | 3 dB point of the input pin's impedance (.ac) | 143.5 ns | 0.1 ns |
+| DECIDE_DELAY | t_1nA | start rising to out after steps to 4 and 16 nA above the threshold (bench/model_delay.sp, 1 ns steps), extrapolated to 1 nA | 86.3 ns | 4.5 ns |
+| REGENERATION_TAU | tau_reg | the same two steps | 11.3 ns | 1.4 ns |
+| STATIC_GAIN | G_static | supply current late in start low, less Iin, over iref | 2.850 | 0.012 |
 | DECISION_CHARGE | Q_decision | supply current over a period less the static part, over f_start | 3.19 pC | 0.04 pC |
-| BIAS_DEAD_CHARGE | Q_dead | charge delivered by iref when the input port reaches 1 % of its final current (bench/model_bias.sp) | 14.6 pC at tt | |
-| BIAS_CHARGE | Q_bias | the same run, from the 1 % and 0.1 % points | 3.51 pC at tt | |
-| DIODE_CHARGE | Q_diode | input port current times the time since cal rose, 3 periods after cal rises from the detector's 1 uA with iref held at zero (bench/model_zero.sp) | 23.5 fC at tt without mismatch (`make model-iref-late`) | |
-| ZERO_DECISION_SIGN0, ZERO_DECISION_SIGN1 | z_0, z_1 | majority of three comparisons at code +0 and at code -0, with iref held at zero and cal high from the operating point (bench/model_zero.sp) | 0 and 1 at tt without mismatch (the same run) | |
+| BIAS_DEAD_CHARGE | Q_dead | charge delivered by iref when the input port reaches 1 % of its final current (bench/model_bias.sp) | 14.60 pC | 0.05 pC |
+| BIAS_CHARGE | Q_bias | the same run, from the 1 % and 0.1 % points | 3.513 pC | 0.008 pC |
+| DIODE_CHARGE | Q_diode | input port current times the time since cal rose, 3 periods after cal rises from the detector's 1 uA with iref held at zero (bench/model_zero.sp) | 24.0 fC | 0.3 fC |
+| ZERO_DECISION_SIGN0, ZERO_DECISION_SIGN1 | z_0, z_1 | majority of three comparisons at code +0 and at code -0, with iref held at zero and cal high from the operating point (bench/model_zero.sp) | 1 in 8 and in 10 of the 20 runs | |
 | CONTROLLER_CURRENT | I_controller | the flow's power report after done (`make flow-power`) | 0.30 uA | |
 
 The threshold searches read the delivered iin, and the port currents come from settled windows, because the port meters also carry the latch's kickback whenever a decision differs from the one before. The delay comes from a short run of its own with 1 ns steps, because the 25 ns steps of the block run shorten the regeneration by a third (doc/failures.rst, "Decision time and the time step"). It is measured at 4 nA, not 1 nA, because after a low decision the threshold can sit up to about 1 nA above the one that a bisection finds. For design, the decision bench's figures above remain the reference.
@@ -302,10 +302,10 @@ While rst_n is low, cal is low and the detector's iin flows through the input di
 
 ### Records from the model
 
-These were made on the first core layout with five votes a decision, and were not run again.
+These come from the 20 model-bench runs at tt of `make model-records` (one-row core, seven votes), then from the model.
 
-- Threshold against trim code, all 128 codes with the half cell on, parameters of tt sample 1 (`make model-records`, doc/results/model_trim_codes.md). The steps between adjacent levels are 2.00 to 4.50 nA, against 4 nA nominal; the two smallest are the carries from +39 to +40 and from +55 to +56.
-- Offset after calibration over 1,000 parameter sets drawn from the block statistics of the 20 tt runs (`make model-records`, doc/results/model_draws.md): 100.0 % within 12 nA, mean 0.35 nA, sigma 1.82 nA, extremes -6.25 and 5.25 nA, no search at a code extreme. The draws are independent, so the correlation between e_mirror and I_os is lost.
-- Residual after calibration against iref from 0.6 to 1.6 uA for each of the 20 parameter sets (`make model-records`, doc/results/model_iref.md): at most 6.25 nA in magnitude, at 1.6 uA, where half an LSB is 3.2 nA. The latch offset and time constants are held at their 1 uA values in this record. The model now scales the latch offset with the bias, and the record was not run again.
+- Threshold against trim code, all 128 codes with the half cell on, parameters of tt sample 1 (doc/results/model_trim_codes.md). The steps between adjacent levels are 1.25 to 5.25 nA, against 4 nA nominal. The smallest are the carries from -16 to -15 and from -48 to -47, and the largest is the carry from +31 to +32.
+- Offset after calibration over 1,000 parameter sets drawn from the block statistics of the 20 runs (doc/results/model_draws.md): 100.0 % within 12 nA, mean 0.59 nA, sigma 1.82 nA, extremes -5.00 and 6.00 nA, no search at a code extreme. The draws are independent, so the correlation between e_mirror and I_os is lost, and the decisions with no bias keep the model's defaults.
+- Residual after calibration against iref from 0.6 to 1.6 uA for each of the 20 parameter sets (doc/results/model_iref.md): at most 5.75 nA in magnitude, at 1.6 uA, where half an LSB is 3.2 nA. The latch offset scales with the bias, and the leak and time constants are held at their 1 uA values.
 
 ![Threshold against trim code](plots/trim_threshold.png)
