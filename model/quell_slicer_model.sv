@@ -239,11 +239,11 @@ module quell_slicer_model #(
   // The threshold at the input port is (1 + MIRROR_ERROR) times the reference
   // port current plus the latch offset. A comparison still unresolved when
   // start falls leaves the previous decision.
-  // The latch offset is scaled with the bias, because it comes from load and
-  // coupling imbalance on vin and vref, which the mirror currents overcome in
-  // proportion to themselves. With no current at either port the leakage of
-  // the changeover and the DAC decides, which the model bench measures at
-  // code +0 and -0 as ZERO_DECISION_SIGN0 and ZERO_DECISION_SIGN1.
+  // The latch offset is scaled with the bias, because the imbalance on vin and
+  // vref and the latch's own mismatch act against the mirror currents, so the
+  // input-referred offset shrinks with them. With no current at either port
+  // the leakage of the changeover and the DAC decides, which the model bench
+  // measures at code +0 and -0 as ZERO_DECISION_SIGN0 and ZERO_DECISION_SIGN1.
   integer  noise_seed = SEED;
   realtime last_rise = 0.0;
   real     start_rate = 0.0;

@@ -244,7 +244,7 @@ and sets out to D > 0 after t_d = t_1nA - tau_reg ln(|D| / 1 nA), unless start f
 
 - Iin,threshold = (1 + e_mirror) I_ref + I_os - I_leak - s (sum of b_k g_in,k + h g_in,h) I_bias
 
-The latch offset is scaled with the bias. It comes mostly from load and coupling imbalance on vin and vref (see Area and layout), which the mirror currents overcome in proportion to themselves, so it is a fraction of the current rather than a fixed current. With no bias and no current at either port the leakage of the changeover and the DAC decides, and out is set to z_0 at sign 0 or z_1 at sign 1, after t_1nA.
+The latch offset is scaled with the bias. Its systematic part comes from load and coupling imbalance on vin and vref (see Area and layout) and its random part from threshold mismatch in the latch. Both act against the mirror currents, so referred to the input they shrink as the currents fall. Proportion to the bias is exact for the coupling and a rough fit for the mismatch, which in strong inversion goes more nearly with the square root of the current. The model's rows at 1 uA do not depend on it. With no bias and no current at either port the leakage of the changeover and the DAC decides, and out is set to z_0 at sign 0 or z_1 at sign 1, after t_1nA.
 
 The supply current is idd = Iin + G_static Iref + Q_decision f_start + I_controller f_start / 400 kHz, with f_start taken from the last start period.
 
