@@ -106,9 +106,9 @@ These take longer than CI allows. Each is a make target that writes its table in
 | Target | What | Netlist |
 |---|---|---|
 | `make core-balance`, `make core-threshold`, `make core-coupling` | coupling of vin and vref to the supplies, start, in and ref; the core's threshold without mismatch against the schematic's at every corner; the threshold against added coupling at ss_cold | one-row core, and schematic |
-| `make decision-overdrive`, `make supply-rate` | decision time against overdrive, supply current against start rate, every corner | one-row core (supply-rate with five votes) |
-| `make crossings` | decision, bias and decide at twelve crossings of process, supply and temperature | one-row core, five votes |
-| `make calib-cdet` | offset after trim with the detector at 0 to 600 fF, every corner | one-row core, five votes |
+| `make decision-overdrive`, `make supply-rate` | decision time against overdrive, supply current against start rate, every corner | one-row core |
+| `make crossings` | decision, bias and decide at twelve crossings of process, supply and temperature | one-row core |
+| `make calib-cdet` | offset after trim with the detector at 0 to 600 fF, every corner | one-row core |
 | `make scurve`, `make noise-records` | comparator sigma from S-curves and the .noise estimate, every corner, groups at tt | one-row core (the S-curve convergence runs tt_fine and tt_window were not rerun) |
 | `make noise-votes` | offset after calibration with the measured noise on every comparison, 5000 drawn parameter sets a corner at 1, 3, 5 and 7 votes | one-row core, then model |
 | `make powerup-order`, `make input-setup`, `make input-setup-crossings`, `make drift` | iref 80 us before rst_n at the slowest crossings; input setup time against step size at three corners, and about the stated setup time at twelve crossings; threshold held after calibration over temperature and supply, 20 samples at tt | one-row core |
@@ -118,7 +118,7 @@ These take longer than CI allows. Each is a make target that writes its table in
 | `make flow`, `make flow-gatesim`, `make flow-power` | the controller's OpenROAD flow alone, its routed netlist against the RTL's bench in Icarus, its power report | routed layout |
 | `make plots` | the datasheet's plots in doc/plots, from the recorded tables and a CI run's values.csv | |
 
-The records marked "five votes" ran before the controller took seven, and were not run again. In a noiseless run every vote of a decision is alike, so their codes and their figures after done should not depend on the number of votes, but their calibrations took 44 periods, not 58. The others that calibrate ran with seven.
+Every record above that calibrates on the one-row core ran with the controller's seven votes. The schematic records from before the layout ran with five.
 
 ## CI
 
