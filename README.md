@@ -118,7 +118,7 @@ These take longer than CI allows. Each is a make target that writes its table in
 | `make flow`, `make flow-gatesim`, `make flow-power` | the controller's OpenROAD flow alone, its routed netlist against the RTL's bench in Icarus, its power report | routed layout |
 | `make plots` | the datasheet's plots in doc/plots, from the recorded tables and a CI run's values.csv | |
 
-Every record above that calibrates on the one-row core ran with the controller's seven votes. The schematic records from before the layout ran with five.
+Every record above that calibrates on the one-row core ran with the controller's seven votes. The schematic records from before the layout were not run again.
 
 ## CI
 
