@@ -322,11 +322,12 @@ records made for the repairs.
        the input diode's leftover detector current, which decays only as 1/t
        below threshold once cal rises with no bias on Mr2.
      - medium (a chip simulation that breaks the power-up rule)
-     - The model scales the latch offset with the bias, lets a falling diode
-       current decay by the weak-inversion law, and takes the decision with
-       no current at either port from two measured parameters.
+     - The model scales the latch offset by the fraction of iref that the
+       bias has reached, lets a falling diode current decay by the
+       weak-inversion law, and takes the decision with no current at either
+       port from two measured parameters.
        bench/model_zero.sp measures all three in every model-bench run.
      - ``make model-iref-late`` (doc/results/model_iref_late.md): +48 on
        both sides at tt, ss_cold and ff_hot, no comparison decided otherwise.
-       model_threshold and model_calibration in CI.
+       model_threshold, model_calibration and logic_bench in CI.
 

@@ -471,14 +471,14 @@ while the bias was zero, so it decided 0 on every comparison before the bias
 arrived. The transistors decided 1, because the input diode still carries the
 detector's current when cal rises, and with no bias on Mr2 that current
 decays only as 1/t below threshold (9.4 nA one period later and 0.48 nA after
-thirteen at ss_cold, in a longer run of bench/model_zero.sp outside CI). The latch offset
-itself comes from load and coupling imbalance on vin and vref, which shrinks
-with the currents that must overcome it.
+thirteen at ss_cold, in a longer run of bench/model_zero.sp outside CI). The
+latch offset itself comes from load and coupling imbalance on vin and vref and from the
+latch's mismatch, which shrink with the currents that must overcome them.
 
-Fix: the model scales the latch offset with the bias, lets a falling diode
-current decay by the weak-inversion law with DIODE_CHARGE, and takes the
-decision with no current at either port from ZERO_DECISION_SIGN0 and
-ZERO_DECISION_SIGN1. bench/model_zero.sp measures all three in each
+Fix: the model scales the latch offset by the fraction of iref that the bias
+has reached, lets a falling diode current decay by the weak-inversion law
+with DIODE_CHARGE, and takes the decision with no current at either port from
+ZERO_DECISION_SIGN0 and ZERO_DECISION_SIGN1. bench/model_zero.sp measures all three in each
 model-bench run. bench/iref_first.sp also had to move its steps and stop by 14
 periods for seven votes, since done now rises 57.75 periods after the
 release.
@@ -495,3 +495,20 @@ run with "expected one run length in the run deck, found 0".
 Fix: the script now sets its own 46 periods just before the line that hands
 the stop to the transient, whatever the deck chose above it. The test case
 deck in tests/cases/drift follows the calib deck's current form.
+
+Latch offset proportional to iref in the model
+----------------------------------------------
+
+The first repair of the case above scaled the model's latch offset with the
+bias itself, divided by the iref of the block run, so the offset grew and
+shrank with iref in use too. The logic bench, whose cases set a raw offset in
+nA at 0.6 and 1.6 uA, then failed 4 of its 42 cases in the CI run of commit
+006f586: at 0.6 uA a case of +37.3 nA ended at magnitude 9 instead of 15. No
+transistor run shows how the offset changes with iref, because every run
+calibrates at its own iref, so the model had changed a behaviour in use that
+nothing measured.
+
+Fix: the offset is scaled by the fraction of iref that the bias has reached,
+at most 1, so it fades while the gate line charges and keeps its measured
+value at any iref once settled. The logic bench passes its 42 cases again, and
+``make model-iref-late`` gives the same codes.

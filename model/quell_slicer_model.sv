@@ -9,8 +9,7 @@ module quell_slicer_model #(
 
   // COMPARATOR
   parameter real MIRROR_ERROR = 0.0,        // reference mirror gain over input mirror gain, less one
-  parameter real LATCH_OFFSET = 0.0,        // A, at the input port with OFFSET_BIAS
-  parameter real OFFSET_BIAS  = 1.0e-6,     // A of bias where LATCH_OFFSET was measured
+  parameter real LATCH_OFFSET = 0.0,        // A, at the input port with the bias settled
   parameter real INPUT_LEAK   = 0.0,        // A, input port current less the delivered iin
 
   // TRIM DAC CELLS, per ampere of iref
@@ -139,6 +138,13 @@ module quell_slicer_model #(
     return line < BIAS_DEAD_CHARGE ? line : BIAS_DEAD_CHARGE;
   endfunction
 
+  function automatic real bias_fraction();
+    real fraction;
+    if (bias_input <= 0.0) return 0.0;
+    fraction = bias / bias_input;
+    return fraction < 1.0 ? fraction : 1.0;
+  endfunction
+
   // PORT CURRENTS
   // The changeover puts Mr2 on the input port while cal is high and the
   // detector there otherwise.
@@ -239,11 +245,13 @@ module quell_slicer_model #(
   // The threshold at the input port is (1 + MIRROR_ERROR) times the reference
   // port current plus the latch offset. A comparison still unresolved when
   // start falls leaves the previous decision.
-  // The latch offset is scaled with the bias, because the imbalance on vin and
-  // vref and the latch's own mismatch act against the mirror currents, so the
-  // input-referred offset shrinks with them. With no current at either port
-  // the leakage of the changeover and the DAC decides, which the model bench
-  // measures at code +0 and -0 as ZERO_DECISION_SIGN0 and ZERO_DECISION_SIGN1.
+  // The latch offset is scaled by the fraction of iref that the bias has
+  // reached, because the imbalance on vin and vref and the latch's own
+  // mismatch act against the mirror currents, so while the gate line charges
+  // the input-referred offset is smaller. Once settled it keeps its measured
+  // value at any iref. With no current at either port the leakage of the
+  // changeover and the DAC decides, which the model bench measures at code +0
+  // and -0 as ZERO_DECISION_SIGN0 and ZERO_DECISION_SIGN1.
   integer  noise_seed = SEED;
   realtime last_rise = 0.0;
   real     start_rate = 0.0;
@@ -260,7 +268,7 @@ module quell_slicer_model #(
     rise = $realtime;
     in_now  = settle(in_goal, in_seen, updated);
     ref_now = settle(ref_goal, ref_seen, updated);
-    difference = in_now - ((1.0 + MIRROR_ERROR) * ref_now + LATCH_OFFSET * bias / OFFSET_BIAS);
+    difference = in_now - ((1.0 + MIRROR_ERROR) * ref_now + LATCH_OFFSET * bias_fraction());
     if (NOISE > 0.0) difference += NOISE * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
     unbiased = in_now == 0.0 && ref_now == 0.0 && bias == 0.0;
 

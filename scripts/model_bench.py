@@ -249,7 +249,6 @@ def parameters(values, delays):
         raise BenchError(f"the block run delivered no reference current ({iref} nA)")
 
     result = {
-        "OFFSET_BIAS": iref * 1e-9,
         "REFERENCE_GAIN": window("ref_port", CODE_ZERO) / iref,
         "COPY_GAIN": window("in_port", COPY) / iref,
         "INPUT_LEAK": (window("in_port", CODE_ZERO) - window("iin", CODE_ZERO)) * 1e-9,

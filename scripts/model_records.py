@@ -43,7 +43,10 @@ def read_parameters(run):
     log = pathlib.Path(run) / "command.log"
     if not log.exists():
         raise RecordError(f"{log} is missing")
-    found = {name.upper(): float(value) for name, value in PARAMETER.findall(log.read_text())}
+    # A run may print parameters that the model no longer declares.
+    declared = set(model_parameter_names()) | set(model_integer_names())
+    found = {name.upper(): float(value) for name, value in PARAMETER.findall(log.read_text())
+             if name.upper() in declared}
     needed = model_parameter_names()
     missing = [name for name in needed if name not in found]
     if missing:
@@ -262,7 +265,7 @@ def iref_sweep(runs, output):
             "",
             f"Made by `make model-records`, which runs `scripts/model_records.py iref {runs} {output}`, from",
             "the real-number model with the parameters of each model-bench run in that folder (extracted core). The reference branches, the",
-            "DAC cells, the mirror error and the latch offset scale with iref in the model; the leak and the",
+            "DAC cells and the mirror error scale with iref in the model; the latch offset, the leak and the",
             "time constants stay at their values at 1 uA. The residual is the threshold after calibration",
             "less iref, in nA, and half an LSB is iref/500.",
             "",

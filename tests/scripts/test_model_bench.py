@@ -80,7 +80,6 @@ close("node time constant", result["NODE_TAU"], 144e-9, 1e-15)
 close("static gain", result["STATIC_GAIN"], 2.8, 1e-9)
 close("decision charge", result["DECISION_CHARGE"], 1200e-9 / 400e3, 1e-18)
 close("reference", iref, 1e-6, 1e-15)
-close("offset bias", result["OFFSET_BIAS"], 1e-6, 1e-15)
 close("raw offset", bench.raw_offset_na(values), threshold_zero + 0.125 - IREF, 1e-9)
 close("raw threshold", bench.raw_threshold_na(values), threshold_zero - IREF, 1e-9)
 
@@ -201,7 +200,7 @@ raises("zero-bias run log garbled", bench.figures,
 # after cal rises, so every comparison before the bias decides 1 and the
 # search stays on sign 0, at +48 with seven votes. An offset that stayed at
 # 7.2 nA with no bias turned the sign and ended at -56.
-late_parameters = {"LATCH_OFFSET": 7.2e-9, "OFFSET_BIAS": 1e-6, "DIODE_CHARGE": 20e-15,
+late_parameters = {"LATCH_OFFSET": 7.2e-9, "DIODE_CHARGE": 20e-15,
                    "BIAS_DEAD_CHARGE": 14.75e-12, "BIAS_CHARGE": 3.33e-12}
 with tempfile.TemporaryDirectory() as folder:
     late, _ = bench.run_model(late_parameters, 1e-6, 400e3, pathlib.Path(folder), 7, iref_on=70e-6, release=8,

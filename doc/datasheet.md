@@ -238,13 +238,13 @@ The mirrors and the DAC carry I_bias, the current that the gate line of Md has r
 
 Each diode node follows its port current with one time constant, I_seen(t) = I + (I_seen(t0) - I) exp(-(t - t0)/tau_node). A falling current is slower once it is small, because the diode alone recharges its gate and its gm falls with its current. The model then takes the slower of that law and the weak-inversion one, 1/I_seen(t) = 1/I + (1/I_seen(t0) - 1/I) exp(-I (t - t0)/Q_diode), which becomes 1/I_seen(t0) + (t - t0)/Q_diode where the port current falls to zero. Near 1 uA, Q_diode / I is shorter than tau_node, so the second law changes nothing in use. At each rising edge of start the model takes
 
-- D = I_in,seen - ((1 + e_mirror) I_ref,seen + I_os I_bias / I_bias,os) (+ a Gaussian noise sample of sigma NOISE, off by default)
+- D = I_in,seen - ((1 + e_mirror) I_ref,seen + I_os min(1, I_bias / Iref)) (+ a Gaussian noise sample of sigma NOISE, off by default)
 
 and sets out to D > 0 after t_d = t_1nA - tau_reg ln(|D| / 1 nA), unless start falls first, in which case out keeps its value. In use (cal low) the threshold in terms of the detector current is therefore
 
 - Iin,threshold = (1 + e_mirror) I_ref + I_os - I_leak - s (sum of b_k g_in,k + h g_in,h) I_bias
 
-The latch offset is scaled with the bias. Its systematic part comes from load and coupling imbalance on vin and vref (see Area and layout) and its random part from threshold mismatch in the latch. Both act against the mirror currents, so referred to the input they shrink as the currents fall. Proportion to the bias is exact for the coupling and a rough fit for the mismatch, which in strong inversion goes more nearly with the square root of the current. The model's rows at 1 uA do not depend on it. With no bias and no current at either port the leakage of the changeover and the DAC decides, and out is set to z_0 at sign 0 or z_1 at sign 1, after t_1nA.
+The latch offset is scaled by the fraction of Iref that the bias has reached. Its systematic part comes from load and coupling imbalance on vin and vref (see Area and layout) and its random part from threshold mismatch in the latch. Both act against the mirror currents, so referred to the input they shrink while the gate line charges. Once the bias has settled the offset keeps its measured value at any Iref, as before. How it changes with Iref itself was not measured on the transistors, because every run calibrates at its own Iref. With no bias and no current at either port the leakage of the changeover and the DAC decides, and out is set to z_0 at sign 0 or z_1 at sign 1, after t_1nA.
 
 The supply current is idd = Iin + G_static Iref + Q_decision f_start + I_controller f_start / 400 kHz, with f_start taken from the last start period.
 
@@ -262,7 +262,6 @@ The model bench (`scripts/model_bench.py`, the command bench `model`) measures e
 | REF_HALF, IN_HALF | g_ref,h, g_in,h | the half cell alone on either side | 0.00231, 0.00216 | 0.00016, 0.00009 |
 | MIRROR_ERROR | e_mirror | thresholds searched at code +0 and +32, against the ref port's step | 0.0035 | 0.0086 |
 | LATCH_OFFSET | I_os | threshold at code +0 less (1 + e_mirror) I_ref | -5.4 nA | 8.7 nA |
-| OFFSET_BIAS | I_bias,os | the block run's delivered iref, where I_os is measured | 1.00 uA | |
 | NODE_TAU | tau_node | 3 dB point of the input pin's impedance (.ac) | 143.5 ns | 0.1 ns |
 | DECIDE_DELAY | t_1nA | start rising to out after steps to 4 and 16 nA above the threshold (bench/model_delay.sp, 1 ns steps), extrapolated to 1 nA | 86.3 ns | 4.5 ns |
 | REGENERATION_TAU | tau_reg | the same two steps | 11.3 ns | 1.4 ns |
@@ -298,14 +297,14 @@ With the planted fault replica_cap_on_dummy (Crep on the dummy node, so calibrat
 
 The model's bias settling and its decisions with no bias were compared with the transistors with rst_n released 50 us before iref arrives (`make model-iref-late`, doc/results/model_iref_late.md, extracted core and schematic blocks, no mismatch, seven votes). At tt, ss_cold and ff_hot the model ends at the transistors' code (+48 at each corner) and decides every comparison with cal high as they do.
 
-While rst_n is low, cal is low and the detector's iin flows through the input diode. When cal rises with no bias, Mr2 carries nothing and the diode alone recharges its gate, so the input port's current decays as 1/t below threshold, and the reference port carries only leakage. At ss_cold it was 9.4 nA one period after cal rose and 0.48 nA thirteen periods after (a longer run of bench/model_zero.sp outside CI). The transistors therefore decide 1 at every corner and code until the bias arrives. With both ports at their own leakage from the operating point, the decision depends on the sign and the corner: code +0 decides 0 and code -0 decides 1 at tt and ss_cold, and both decide 1 at ff_hot, where the input port's leakage alone is about 4.5 nA (the same runs). With the planted fault replica_cap_on_dummy the port reaches that floor within a period at ff_hot, so DIODE_CHARGE is taken from one window, 3 periods after cal rises. Before the latch offset was scaled with the bias, the model kept its full offset of +7.2 nA with no bias at ss_cold and ended at -56 against the transistors' +56 (first core layout, five votes).
+While rst_n is low, cal is low and the detector's iin flows through the input diode. When cal rises with no bias, Mr2 carries nothing and the diode alone recharges its gate, so the input port's current decays as 1/t below threshold, and the reference port carries only leakage. At ss_cold it was 9.4 nA one period after cal rose and 0.48 nA thirteen periods after (a longer run of bench/model_zero.sp outside CI). The transistors therefore decide 1 at every corner and code until the bias arrives. With both ports at their own leakage from the operating point, the decision depends on the sign and the corner: code +0 decides 0 and code -0 decides 1 at tt and ss_cold, and both decide 1 at ff_hot, where the input port's leakage alone is about 4.5 nA (the same runs). With the planted fault replica_cap_on_dummy the port reaches that floor within a period at ff_hot, so DIODE_CHARGE is taken from one window, 3 periods after cal rises. Before the latch offset faded with the bias, the model kept its full offset of +7.2 nA with no bias at ss_cold and ended at -56 against the transistors' +56 (first core layout, five votes).
 
 ### Records from the model
 
 These come from the 20 model-bench runs at tt of `make model-records` (one-row core, seven votes), then from the model.
 
 - Threshold against trim code, all 128 codes with the half cell on, parameters of tt sample 1 (doc/results/model_trim_codes.md). The steps between adjacent levels are 1.25 to 5.25 nA, against 4 nA nominal. The smallest are the carries from -16 to -15 and from -48 to -47, and the largest is the carry from +31 to +32.
-- Offset after calibration over 1,000 parameter sets drawn from the block statistics of the 20 runs (doc/results/model_draws.md): 100.0 % within 12 nA, mean 0.59 nA, sigma 1.82 nA, extremes -5.00 and 6.00 nA, no search at a code extreme. The draws are independent, so the correlation between e_mirror and I_os is lost, and the decisions with no bias keep the model's defaults.
-- Residual after calibration against iref from 0.6 to 1.6 uA for each of the 20 parameter sets (doc/results/model_iref.md): at most 5.75 nA in magnitude, at 1.6 uA, where half an LSB is 3.2 nA. The latch offset scales with the bias, and the leak and time constants are held at their 1 uA values.
+- Offset after calibration over 1,000 parameter sets drawn from the block statistics of the 20 runs (doc/results/model_draws.md): 100.0 % within 12 nA, mean 0.65 nA, sigma 1.76 nA, extremes -6.50 and 6.25 nA, no search at a code extreme. The draws are independent, so the correlation between e_mirror and I_os is lost, and the decisions with no bias keep the model's defaults.
+- Residual after calibration against iref from 0.6 to 1.6 uA for each of the 20 parameter sets (doc/results/model_iref.md): at most 5.25 nA in magnitude, at 1.6 uA, where half an LSB is 3.2 nA. The latch offset, the leak and the time constants are held at their 1 uA values, since how they change with iref was not measured.
 
 ![Threshold against trim code](plots/trim_threshold.png)

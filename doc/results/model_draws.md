@@ -13,14 +13,13 @@ calibration with quell_sar and the calib bench's trimmed search.
 | within +-12 nA | 100.0 % |
 | outside the search window (+-32 nA) | 0 |
 | ended at magnitude 63 | 0 |
-| mean | 0.59 nA |
-| sigma | 1.82 nA |
-| lowest, highest | -5.00, 6.00 nA |
-| 0.5 % and 99.5 % points | -3.75, 5.00 nA |
+| mean | 0.65 nA |
+| sigma | 1.76 nA |
+| lowest, highest | -6.50, 6.25 nA |
+| 0.5 % and 99.5 % points | -3.75, 4.75 nA |
 
 | Parameter | Mean | Sigma |
 |---|---|---|
-| OFFSET_BIAS | 9.99937e-07 | 0 |
 | REFERENCE_GAIN | 0.999651 | 0.00111 |
 | COPY_GAIN | 0.999634 | 0.00107 |
 | INPUT_LEAK | -6.761e-10 | 7.15e-10 |
