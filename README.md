@@ -66,7 +66,7 @@ The number of votes comes from a model record of the calibration with each corne
 
 ## Results
 
-The core (quell_core) is drawn in Magic. Every slicer row below simulates its extracted netlist (capacitance only), with the other blocks from their schematics; `extracted` in the table means that. signoff's table marks these rows "met on the schematic" for that reason. The figures come from the run of `.ci/run` on a clean clone of commit eb8eae7, which ran `signoff run` on both configurations with 20 mismatch samples where a row has them, at the default seed. Sampled rows give the range over the samples.
+The core (quell_core) is drawn in Magic. Every slicer row below simulates its extracted netlist (capacitance only), with the other blocks from their schematics; `extracted` in the table means that. signoff's table marks these rows "met on the schematic" for that reason. The figures come from the run of `.ci/run` on a clean clone of commit 2c3469d, which ran `signoff run` on both configurations with 20 mismatch samples where a row has them, at the default seed. Sampled rows give the range over the samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
@@ -122,25 +122,25 @@ Every record above that calibrates on the one-row core ran with the controller's
 
 ## CI
 
-`.ci/run` on a clean clone of commit eb8eae7 took 2,889 s on this machine's 8 cores, against the aim of 30 minutes. The aim of 20 minutes that we set ourselves was missed too. At its end `.ci/run` prints each bench's run times from signoff's run folders (`scripts/bench_times.py`): each run lasts from its first to its last written file, which with one ngspice thread a run and a run a core is close to its CPU time. The model bench runs two ngspice at once.
+`.ci/run` on a clean clone of commit 2c3469d took 1,264 s on this machine's 8 cores with nothing else running, against the aim of 30 minutes. The aim of 20 minutes (1,200 s) that we set ourselves was missed by 64 s. The CI run of commit eb8eae7 took 2,889 s with the same benches and sample counts, and each of its runs took about 2.4 times as long as here, so that machine was loaded or slower; we did not find out which. At its end `.ci/run` prints each bench's run times from signoff's run folders (`scripts/bench_times.py`): each run lasts from its first to its last written file, which with one ngspice thread a run and a run a core is close to its CPU time. The model bench runs two ngspice at once.
 
 | Bench | Runs in CI | Sum of run times | Longest run |
 |---|---|---|---|
-| calib, 400 kHz and 1 MHz | 123 | 14,844 s | 177 s |
-| model | 16 | 4,451 s | 319 s |
-| decide | 9 | 822 s | 97 s |
-| slice | 3 | 329 s | 118 s |
-| flow | 1 | 217 s | 217 s |
-| power | 1 | 130 s | 130 s |
-| decision, both configurations | 2 | 32 s | 19 s |
-| logic, reset, noise | 3 | 14 s | 10 s |
-| slicer faults (four, side by side) | | 130 s wall | |
+| calib, 400 kHz and 1 MHz | 123 | 6,299 s | 89 s |
+| model | 16 | 1,716 s | 128 s |
+| decide | 9 | 274 s | 36 s |
+| slice | 3 | 106 s | 36 s |
+| flow | 1 | 99 s | 99 s |
+| power | 1 | 60 s | 60 s |
+| decision, both configurations | 2 | 20 s | 13 s |
+| logic, reset, noise | 3 | 7 s | 6 s |
+| slicer faults (four, side by side) | | 69 s wall | |
 
-The slicer's rows thus hold about 20,800 s of runs, so they take about 2,600 s on 8 cores. The run times were taken under the full load of eight runs at once, which makes each run slower than alone. What we cut without changing a figure beyond its resolution:
+The slicer's rows thus hold about 8,570 s of runs, and signoff took 1,098 s for them on 8 cores. The run times were taken under the full load of eight runs at once, which makes each run slower than alone. What we cut without changing a figure beyond its resolution:
 
 - The 400 kHz whole-circuit benches take steps of up to 100 ns (25 ns before), and calib, decide, slice and power solve with KLU. At tt the calib figures and decide's delivered currents did not move by more than 0.003 nA.
 - calib holds each trimmed level one period at 400 kHz (two at 1 MHz, where the diode nodes lag), skips the untrimmed search at 1 MHz, where no row reads it, and stops where its sequencer finishes.
-- The model bench's runs stop where their measurements end, on KLU, and the replica fault is aimed at one run without mismatch at ff_hot instead of 15 runs. The faults took 130 s, against 643 s in the CI run of commit 6676eff.
+- The model bench's runs stop where their measurements end, on KLU, and the replica fault is aimed at one run without mismatch at ff_hot instead of 15 runs. The zero-bias run of the model bench starts once the transistor run has finished, beside the delay and bias runs, so no more than two ngspice run at once.
 - The configurations run side by side.
 
 The controller's seven votes, which the noise record asks for, add 14 periods to every calibration, so calib, decide, slice, power and the model bench each grew by that much. calib cannot get shorter without losing what it measures: 58 periods of calibration, the untrimmed search over +-400 nA and the trimmed one over +-32 nA, both in 0.25 nA steps. Its 123 runs at 400 kHz and 1 MHz are the rows' sample counts.
