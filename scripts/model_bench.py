@@ -433,17 +433,11 @@ def environment():
 def model_runs(header, netlist, folder, transistor_deck):
     """Block, delay, bias and zero-bias runs for the parameters, with the transistor run beside them."""
     # The transistor run needs nothing from the block runs, so it runs beside
-    # them, each ngspice on one thread. The short zero-bias run takes its lane
-    # once it has finished, so no more than two run at once.
+    # them, each ngspice on one thread.
     transistors = start_ngspice(transistor_deck)
-    zero = None
     try:
         block_deck = write_deck("model_blocks.sp", header, netlist, folder, {"quell_slicer.sp": meter_slicer})
         block = figures(run_ngspice(block_deck), block_names(), "the block run")
-        started, transistors = transistors, None
-        transistor_text = finish_ngspice(started)
-        zero_deck = write_deck("model_zero.sp", header, netlist, folder, {"quell_slicer.sp": meter_slicer})
-        zero = start_ngspice(zero_deck)
         threshold = raw_threshold_na(block)
         delay_deck = write_deck("model_delay.sp", header, netlist, folder, {},
                                 f".param raw_threshold={threshold * 1e-9!r}\n"
@@ -451,12 +445,10 @@ def model_runs(header, netlist, folder, transistor_deck):
         delays = figures(run_ngspice(delay_deck), delay_names(), "the delay run")
         bias_deck = write_deck("model_bias.sp", header, netlist, folder, {"quell_slicer.sp": meter_slicer})
         bias = figures(run_ngspice(bias_deck), bias_names(), "the bias run")
-        started, zero = zero, None
-        unbiased = figures(finish_ngspice(started), zero_names(), "the zero-bias run")
+        zero_deck = write_deck("model_zero.sp", header, netlist, folder, {"quell_slicer.sp": meter_slicer})
+        unbiased = figures(run_ngspice(zero_deck), zero_names(), "the zero-bias run")
     finally:
-        for left in (transistors, zero):
-            if left is not None:
-                left[0].wait()
+        transistor_text = finish_ngspice(transistors)
     model_parameters, iref, fstart = parameters(block, delays)
     model_parameters.update(bias_parameters(bias, iref))
     model_parameters.update(zero_parameters(unbiased))

@@ -88,8 +88,8 @@ def statistics_of(parameter_sets):
                    statistics.stdev(values[name] for values in parameter_sets)) for name in names}
 
 
-# Only the model's real parameters are drawn. The integer ones, the decisions
-# with no bias, keep the model's defaults, since they act only without iref.
+# The model's integer parameters, the decisions with no bias, are not drawn
+# and keep the model's defaults, since they act only without iref.
 def draw(stats, count, seed):
     generator = random.Random(seed)
     integers = set(model_integer_names())

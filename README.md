@@ -110,7 +110,7 @@ These take longer than CI allows. Each is a make target that writes its table in
 | `make crossings` | decision, bias and decide at twelve crossings of process, supply and temperature | one-row core |
 | `make calib-cdet` | offset after trim with the detector at 0 to 600 fF, every corner | one-row core |
 | `make scurve`, `make noise-records` | comparator sigma from S-curves and the .noise estimate, every corner, groups at tt | one-row core (the S-curve convergence runs tt_fine and tt_window were not rerun) |
-| `make noise-votes` | offset after calibration with the measured noise on every comparison, 5000 drawn parameter sets a corner at 1, 3, 5 and 7 votes | one-row core, then model |
+| `make noise-votes` | offset after calibration with the measured noise on every comparison, 5000 drawn parameter sets a corner at 1, 3, 5 and 7 votes | one-row core, then the model before its zero-bias terms, which do not act with iref present from the start, as there; not rerun |
 | `make powerup-order`, `make input-setup`, `make input-setup-crossings`, `make drift` | iref 80 us before rst_n at the slowest crossings; input setup time against step size at three corners, and about the stated setup time at twelve crossings; threshold held after calibration over temperature and supply, 20 samples at tt | one-row core |
 | `make model-iref-late` | model against transistors with rst_n released 50 us before iref | one-row core, then model |
 | `make model-records` | 20 model-bench runs at tt, then from the model: threshold against all 128 codes, offset over 1,000 drawn parameter sets, residual against iref | one-row core, then model |
@@ -140,7 +140,7 @@ The slicer's rows thus hold about 8,570 s of runs, and signoff took 1,098 s for 
 
 - The 400 kHz whole-circuit benches take steps of up to 100 ns (25 ns before), and calib, decide, slice and power solve with KLU. At tt the calib figures and decide's delivered currents did not move by more than 0.003 nA.
 - calib holds each trimmed level one period at 400 kHz (two at 1 MHz, where the diode nodes lag), skips the untrimmed search at 1 MHz, where no row reads it, and stops where its sequencer finishes.
-- The model bench's runs stop where their measurements end, on KLU, and the replica fault is aimed at one run without mismatch at ff_hot instead of 15 runs. The zero-bias run of the model bench starts once the transistor run has finished, beside the delay and bias runs, so no more than two ngspice run at once.
+- The model bench's runs stop where their measurements end, on KLU, and the replica fault is aimed at one run without mismatch at ff_hot instead of 15 runs. The model bench's short zero-bias run follows its bias run in the same lane, beside the transistor run, so no more than two ngspice run at once.
 - The configurations run side by side.
 
 The controller's seven votes, which the noise record asks for, add 14 periods to every calibration, so calib, decide, slice, power and the model bench each grew by that much. calib cannot get shorter without losing what it measures: 58 periods of calibration, the untrimmed search over +-400 nA and the trimmed one over +-32 nA, both in 0.25 nA steps. Its 123 runs at 400 kHz and 1 MHz are the rows' sample counts.

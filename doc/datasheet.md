@@ -73,7 +73,7 @@ iref must come first, then rst_n, and done follows 58 periods later. A decision 
 | done rises (58 periods after rst_n) | by 225 us | by 138 us |
 | first valid out | by 226.75 us | by 139 us |
 
-`make powerup-order` switched iref (0.6 uA) on 80 us before rst_n rose at sf_low_hot and sf_high_hot, the two crossings at which the gate line settled last, at 400 kHz and at 1 MHz (doc/results/powerup.md, extracted, seven votes). The gate line was within 0.004 mV of its final level at release in every run, and every run decided iref - 8 nA and iref + 8 nA right after done. Three of the four pairs ended on the same code as their twin with iref present from the operating point. At sf_high_hot and 1 MHz the twins ended at +0 and -0, one LSB (2.4 nA) apart. Both decided the sign at code +0, where this crossing's threshold without mismatch lies close to zero (the calib deck at sf_high_hot, 0.6 uA and 400 kHz gives -1.81 nA before trim and -0.58 nA after it at code +0), and a gate line within 0.004 mV of its final level moves Mr2 by less than 0.1 nA. We therefore take it as a tie of the sign decision, not a bias that had not settled, although the threshold with cal high at 1 MHz was not measured. On the first core layout the comparator at sf_low_hot and 1 MHz held a low decision for 14 periods after two periods at iref - 8 nA. On the one-row core it decided both levels right in both twins. The 1 MHz rate is a stretch aim. With rst_n released 50 us before iref arrives, the calibration ends at a wrong code with done high: +48 at tt, ss_cold and ff_hot without mismatch (`make model-iref-late`, doc/results/model_iref_late.md, extracted).
+`make powerup-order` switched iref (0.6 uA) on 80 us before rst_n rose at sf_low_hot and sf_high_hot, the two crossings at which the gate line settled last, at 400 kHz and at 1 MHz (doc/results/powerup.md, extracted, seven votes). The gate line was within 0.004 mV of its final level at release in every run, and every run decided iref - 8 nA and iref + 8 nA right after done. Three of the four pairs ended on the same code as their twin with iref present from the operating point. At sf_high_hot and 1 MHz the twins ended at +0 and -0, one LSB (2.4 nA) apart. Both decided the sign at code +0, where this crossing's threshold without mismatch lies close to zero (one `signoff sim` of the calib deck in bench/ports.toml at sf_high_hot, 0.6 uA and 400 kHz, extracted, no mismatch, kept as no record, gave -1.81 nA before trim and -0.58 nA after it at code +0), and a gate line within 0.004 mV of its final level moves Mr2 by less than 0.1 nA. We therefore take it as a tie of the sign decision, not a bias that had not settled, although the threshold with cal high at 1 MHz was not measured. On the first core layout the comparator at sf_low_hot and 1 MHz held a low decision for 14 periods after two periods at iref - 8 nA. On the one-row core it decided both levels right in both twins. The 1 MHz rate is a stretch aim. With rst_n released 50 us before iref arrives, the calibration ends at a wrong code with done high: +48 at tt, ss_cold and ff_hot without mismatch (`make model-iref-late`, doc/results/model_iref_late.md, extracted).
 
 ## Operating conditions and corners
 
