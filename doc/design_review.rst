@@ -313,9 +313,9 @@ records made for the repairs.
        where their measurements end, and the replica fault runs once. The
        seven votes of case 25 then added 14 periods to every calibration, and
        .ci/run took 2,889 s on a clean clone of commit eb8eae7, still over
-       the aim. On a clean clone of commit 2c3469d, with nothing else running
-       on the machine, it took 1,264 s, inside 30 minutes and 64 s over our
-       own aim of 20 minutes.
+       the aim. On a clean clone of commit 258cdf7, with nothing else running
+       on the machine, it took 1,112 s, inside both 30 minutes and our own
+       aim of 20 minutes (1,264 s for commit 2c3469d on the same machine).
      - .ci/run prints its wall time and each bench's run times (README, CI).
    * - 28
      - With rst_n released 50 us before iref, the model ended at -56 at

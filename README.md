@@ -66,7 +66,7 @@ The number of votes comes from a model record of the calibration with each corne
 
 ## Results
 
-The core (quell_core) is drawn in Magic. Every slicer row below simulates its extracted netlist (capacitance only), with the other blocks from their schematics; `extracted` in the table means that. signoff's table marks these rows "met on the schematic" for that reason. The figures come from the run of `.ci/run` on a clean clone of commit 2c3469d, which ran `signoff run` on both configurations with 20 mismatch samples where a row has them, at the default seed. Sampled rows give the range over the samples.
+The core (quell_core) is drawn in Magic. Every slicer row below simulates its extracted netlist (capacitance only), with the other blocks from their schematics; `extracted` in the table means that. signoff's table marks these rows "met on the schematic" for that reason. The figures come from the run of `.ci/run` on a clean clone of commit 258cdf7, which ran `signoff run` on both configurations with 20 mismatch samples where a row has them, at the default seed. Sampled rows give the range over the samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
@@ -122,21 +122,21 @@ Every record above that calibrates on the one-row core ran with the controller's
 
 ## CI
 
-`.ci/run` on a clean clone of commit 2c3469d took 1,264 s on this machine's 8 cores with nothing else running, against the aim of 30 minutes. The aim of 20 minutes (1,200 s) that we set ourselves was missed by 64 s. The CI run of commit eb8eae7 took 2,889 s with the same benches and sample counts, and each of its runs took about 2.4 times as long as here, so that machine was loaded or slower; we did not find out which. At its end `.ci/run` prints each bench's run times from signoff's run folders (`scripts/bench_times.py`): each run lasts from its first to its last written file, which with one ngspice thread a run and a run a core is close to its CPU time. The model bench runs two ngspice at once.
+`.ci/run` on a clean clone of commit 258cdf7 took 1,112 s on this machine's 8 cores with nothing else running, inside the aim of 30 minutes and the 20 minutes (1,200 s) that we set ourselves. A clean-clone run of 2c3469d, whose model bench ran its zero-bias deck beside the transistor run instead of after the bias run, took 1,264 s on the same machine, so the run-to-run spread here is of the order of 10 %. The CI run of commit eb8eae7 took 2,889 s with the same benches and sample counts, and each of its runs took about 2.4 times as long as here, so that machine was loaded or slower; we did not find out which. At its end `.ci/run` prints each bench's run times from signoff's run folders (`scripts/bench_times.py`): each run lasts from its first to its last written file, which with one ngspice thread a run and a run a core is close to its CPU time. The model bench runs two ngspice at once.
 
 | Bench | Runs in CI | Sum of run times | Longest run |
 |---|---|---|---|
-| calib, 400 kHz and 1 MHz | 123 | 6,299 s | 89 s |
-| model | 16 | 1,716 s | 128 s |
-| decide | 9 | 274 s | 36 s |
-| slice | 3 | 106 s | 36 s |
-| flow | 1 | 99 s | 99 s |
-| power | 1 | 60 s | 60 s |
-| decision, both configurations | 2 | 20 s | 13 s |
-| logic, reset, noise | 3 | 7 s | 6 s |
-| slicer faults (four, side by side) | | 69 s wall | |
+| calib, 400 kHz and 1 MHz | 123 | 4,674 s | 64 s |
+| model | 16 | 2,306 s | 183 s |
+| decide | 9 | 358 s | 53 s |
+| slice | 3 | 116 s | 52 s |
+| flow | 1 | 108 s | 108 s |
+| power | 1 | 68 s | 68 s |
+| decision, both configurations | 2 | 21 s | 13 s |
+| logic, reset, noise | 3 | 9 s | 7 s |
+| slicer faults (four, side by side) | | 59 s wall | |
 
-The slicer's rows thus hold about 8,570 s of runs, and signoff took 1,098 s for them on 8 cores. The run times were taken under the full load of eight runs at once, which makes each run slower than alone. What we cut without changing a figure beyond its resolution:
+The slicer's rows thus hold about 7,650 s of runs, and signoff took 991 s for them on 8 cores. The run times were taken under the full load of eight runs at once, which makes each run slower than alone. The model bench's sum was 1,716 s in the run of 2c3469d. Part of the difference is the zero-bias deck, which now runs in series after the bias run, and part is the spread between runs; we did not separate the two. What we cut without changing a figure beyond its resolution:
 
 - The 400 kHz whole-circuit benches take steps of up to 100 ns (25 ns before), and calib, decide, slice and power solve with KLU. At tt the calib figures and decide's delivered currents did not move by more than 0.003 nA.
 - calib holds each trimmed level one period at 400 kHz (two at 1 MHz, where the diode nodes lag), skips the untrimmed search at 1 MHz, where no row reads it, and stops where its sequencer finishes.

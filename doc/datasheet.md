@@ -95,7 +95,7 @@ The 1 MHz start rate is a stretch aim. The corners are the specification's.
 
 ## Key parameters
 
-Typ is the figure at tt, and min and max span the three corners. Where a row has mismatch samples (20 a corner, at the default seed), min and max are the extremes over every sample at the three corners and typ is left blank. The CI run keeps only the largest trim magnitude of each corner. "CI run" is the run of `.ci/run` on a clean clone of commit 2c3469d, which ran `signoff run` on both configurations. The offset rows come from noiseless transients.
+Typ is the figure at tt, and min and max span the three corners. Where a row has mismatch samples (20 a corner, at the default seed), min and max are the extremes over every sample at the three corners and typ is left blank. The CI run keeps only the largest trim magnitude of each corner. "CI run" is the run of `.ci/run` on a clean clone of commit 258cdf7, which ran `signoff run` on both configurations. The offset rows come from noiseless transients.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run | Netlist |
 |---|---|---|---|---|---|---|---|
