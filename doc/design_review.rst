@@ -332,4 +332,9 @@ records made for the repairs.
      - ``make model-iref-late`` (doc/results/model_iref_late.md): +48 on
        both sides at tt, ss_cold and ff_hot, no comparison decided otherwise.
        model_threshold, model_calibration and logic_bench in CI.
-
+   * - 29
+     - At 1 MHz with mismatch a decision can repeat the last one. Ripple on
+       vdd drives the detector's capacitance through iin.
+     - medium
+     - 400 kHz is the stated start rate, and vdd must be quiet.
+     - Review runs, not kept.

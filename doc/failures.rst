@@ -393,12 +393,36 @@ two at iref - 8 nA, and every one of those decisions was 0. With iref + 8 nA
 applied straight after done, from the input at iref, the decision at iref
 before the step and the 24 after it were all 1. calib at the same point put
 the trimmed threshold at +1.14 nA. The comparator therefore kept its last
-decision across a 16 nA step at this point, and the cause is not yet known. The short reset phase at 1 MHz is the
-first suspect, because it leaves less time to restore vin and vref after a
-decision.
+decision across a 16 nA step at this point.
 
-Fix: none yet. The same runs at 400 kHz and the runs at sf_high_hot decided
-right. The 1 MHz rate is a stretch aim, and no row judges decisions there.
+Each fall of start kicks the mirror diode nodes with the sign of the decision
+just made, and the 0.5 us of reset at 1 MHz is too short for them to recover,
+so the next comparison still leans toward the last decision. On the one-row
+core both twins decided both levels right, but those runs had no mismatch.
+Review runs of the whole circuit at 1 MHz with the kit's mismatch, each level
+held three periods and judged on the third, decided iref plus and minus 8 nA
+wrong on some samples at tt and ff_hot. The same samples decided right at
+400 kHz. These review runs were not kept as records. calib's bisection still
+returns a threshold when it depends on the previous decision, so
+offset_trim_1mhz does not show the fault.
+
+Fix: no circuit change, and the kick is not cut. The datasheet gives 400 kHz
+as the start rate and says that 1 MHz is not supported.
+
+Supply ripple through the input pin
+-----------------------------------
+
+The iin pin sits one PMOS VGS below vdd, so ripple on vdd moves the pin, and
+the detector's output capacitance to ground then carries C dV/dt into the
+input, which the reference side does not see. A review run at tt without
+mismatch, with the detector's capacitance on the pin and a sine ripple on vdd
+above the start rate, decided some comparisons at iref plus and minus 8 nA
+wrong, while the same ripple well below the start rate did no harm. That run
+was not kept as a record. Every bench drives vdd from a DC source, so none of
+the records could show it.
+
+Fix: no circuit change. The datasheet says that its figures were recorded
+with a clean supply and that vdd must be kept quiet at the slicer.
 
 A tie rule that hid the model's error
 -------------------------------------

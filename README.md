@@ -74,7 +74,7 @@ The core (quell_core) is drawn in Magic. Every slicer row below simulates its ex
 | trim_headroom | at most 62 LSB | 7 | 7 | 7 | calib | extracted |
 | offset_raw_sigma | at most 50 nA | 16.0 | 18.5 | 14.1 | calib | extracted |
 | offset_raw (no limit) | | -26.5 to 24.1 | -28.1 to 31.0 | -28.0 to 15.1 | calib | extracted |
-| offset_trim_1mhz (stretch) | -12 to 12 nA | -1.71 to 2.12 | -3.71 to 2.08 | -1.58 to 4.15 | calib at fstart 1 MHz | extracted |
+| offset_trim_1mhz (stretch), from a bisection, which a threshold that depends on the previous decision passes, so it does not show that decisions at 1 MHz are right | -12 to 12 nA | -1.71 to 2.12 | -3.71 to 2.08 | -1.58 to 4.15 | calib at fstart 1 MHz | extracted |
 | cal_periods | at most 80 | 58 | 58 | 58 | calib | extracted |
 | decide_8na, iref 0.6, 1 and 1.6 uA | 0 wrong | 0 | 0 | 0 | decide | extracted |
 | decision_time, slicer configuration | at most 500 ns | | 90.1 ns | | decision | extracted |

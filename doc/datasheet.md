@@ -66,14 +66,14 @@ The setup times are the worst of tt, ss_cold and ff_hot at iref 1 uA and 400 kHz
 
 iref must come first, then rst_n, and done follows 58 periods later. A decision is valid from 500 ns after the start rise that follows done.
 
-| Event | 400 kHz | 1 MHz |
+| Event | 400 kHz | 1 MHz, without mismatch (see below) |
 |---|---|---|
 | iref present | 0 | 0 |
 | rst_n rises, earliest | 80 us | 80 us |
 | done rises (58 periods after rst_n) | by 225 us | by 138 us |
 | first valid out | by 226.75 us | by 139 us |
 
-`make powerup-order` switched iref (0.6 uA) on 80 us before rst_n rose at sf_low_hot and sf_high_hot, the two crossings at which the gate line settled last, at 400 kHz and at 1 MHz (doc/results/powerup.md, extracted, seven votes). The gate line was within 0.004 mV of its final level at release in every run, and every run decided iref - 8 nA and iref + 8 nA right after done. Three of the four pairs ended on the same code as their twin with iref present from the operating point. At sf_high_hot and 1 MHz the twins ended at +0 and -0, one LSB (2.4 nA) apart. Both decided the sign at code +0, where this crossing's threshold without mismatch lies close to zero (one `signoff sim` of the calib deck in bench/ports.toml at sf_high_hot, 0.6 uA and 400 kHz, extracted, no mismatch, kept as no record, gave -1.81 nA before trim and -0.58 nA after it at code +0), and a gate line within 0.004 mV of its final level moves Mr2 by less than 0.1 nA. We therefore take it as a tie of the sign decision, not a bias that had not settled, although the threshold with cal high at 1 MHz was not measured. On the first core layout the comparator at sf_low_hot and 1 MHz held a low decision for 14 periods after two periods at iref - 8 nA. On the one-row core it decided both levels right in both twins. The 1 MHz rate is a stretch aim. With rst_n released 50 us before iref arrives, the calibration ends at a wrong code with done high: +48 at tt, ss_cold and ff_hot without mismatch (`make model-iref-late`, doc/results/model_iref_late.md, extracted).
+`make powerup-order` switched iref (0.6 uA) on 80 us before rst_n rose at sf_low_hot and sf_high_hot, the two crossings at which the gate line settled last, at 400 kHz and at 1 MHz (doc/results/powerup.md, extracted, seven votes). The gate line was within 0.004 mV of its final level at release in every run, and every run decided iref - 8 nA and iref + 8 nA right after done. Three of the four pairs ended on the same code as their twin with iref present from the operating point. At sf_high_hot and 1 MHz the twins ended at +0 and -0, one LSB (2.4 nA) apart. Both decided the sign at code +0, where this crossing's threshold without mismatch lies close to zero (one `signoff sim` of the calib deck in bench/ports.toml at sf_high_hot, 0.6 uA and 400 kHz, extracted, no mismatch, kept as no record, gave -1.81 nA before trim and -0.58 nA after it at code +0), and a gate line within 0.004 mV of its final level moves Mr2 by less than 0.1 nA. We therefore take it as a tie of the sign decision, not a bias that had not settled, although the threshold with cal high at 1 MHz was not measured. On the first core layout the comparator at sf_low_hot and 1 MHz held a low decision for 14 periods after two periods at iref - 8 nA. On the one-row core it decided both levels right in both twins, but these runs had no mismatch. With mismatch a decision at 1 MHz can repeat the previous one (see Operating conditions), so the 1 MHz column gives the timing of the sequence only. With rst_n released 50 us before iref arrives, the calibration ends at a wrong code with done high: +48 at tt, ss_cold and ff_hot without mismatch (`make model-iref-late`, doc/results/model_iref_late.md, extracted).
 
 ## Operating conditions and corners
 
@@ -82,10 +82,14 @@ iref must come first, then rst_n, and done follows 58 periods later. A decision 
 | Supply voltage | 1.62 | 1.8 | 1.98 | V |
 | Temperature | 0 | 27 | 70 | C |
 | Reference current | 0.6 | 1.0 | 1.6 | uA |
-| Start rate | | 400 | 1000 | kHz |
+| Start rate | | 400 | | kHz |
 | Detector capacitance | 200 | 300 | 450 | fF |
 
-The 1 MHz start rate is a stretch aim. The corners are the specification's.
+The start rate is 400 kHz, and 1 MHz is not a supported rate. At 1 MHz, with mismatch, a decision can repeat the previous one, so that iref plus and minus 8 nA is decided wrong on some parts. Each fall of start kicks the mirror diode nodes with the sign of the decision just made, and the 0.5 us of reset at 1 MHz does not let them recover before the next comparison.
+
+Every simulated figure in this datasheet was recorded with a clean supply, a DC source on vdd. The iin pin sits one PMOS VGS below vdd, so ripple on vdd moves the pin with it and drives the detector's output capacitance, which adds C dV/dt to the input current. The reference side does not see it. Ripple near the start rate or above turns decisions at iref plus and minus 8 nA wrong, so vdd must be kept quiet at the slicer.
+
+The corners are the specification's.
 
 | Corner | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
@@ -100,7 +104,7 @@ Typ is the figure at tt, and min and max span the three corners. Where a row has
 | Parameter | Conditions | Min | Typ | Max | Unit | Run | Netlist |
 |---|---|---|---|---|---|---|---|
 | Offset after trim | iref 1 uA, 400 kHz, 20 samples | -2.62 | | 4.64 | nA | CI run, calib | extracted |
-| Offset after trim (stretch) | iref 1 uA, 1 MHz, 20 samples | -3.71 | | 4.15 | nA | CI run, calib | extracted |
+| Offset after trim (stretch) | iref 1 uA, 1 MHz, 20 samples. From a bisection, which a threshold that depends on the previous decision still passes, so it does not show that decisions at 1 MHz are right | -3.71 | | 4.15 | nA | CI run, calib | extracted |
 | Offset before trim | iref 1 uA, 20 samples | -28.1 | | 31.0 | nA | CI run, calib | extracted |
 | Offset before trim, sigma | iref 1 uA, 20 samples | 14.1 | 16.0 | 18.5 | nA | CI run, calib | extracted |
 | Trim magnitude at the end of the search | iref 1 uA, 20 samples | | | 7 | LSB | CI run, calib | extracted |
