@@ -296,11 +296,11 @@ records made for the repairs.
        iref - 8 nA, where calib puts the trimmed threshold at +1.14 nA.
      - serious at the 1 MHz stretch rate, none at 400 kHz
      - No circuit change. The record was made on the first core layout with
-       five votes. On the one-row core with seven votes both twins decided
-       both levels right at sf_low_hot and 1 MHz, so ``ports-1mhz-hold`` left
-       the pending list. The kickback into the diode nodes at each fall of
-       start, which leaves a memory of the last decision at 1 MHz, is not
-       cut yet.
+       five votes. On the one-row core with seven votes both twins, without
+       mismatch, decided both levels right at sf_low_hot and 1 MHz, so
+       ``ports-1mhz-hold`` left the pending list. The kickback into the diode
+       nodes at each fall of start, which leaves a memory of the last
+       decision at 1 MHz, is not cut (case 29).
      - ``make powerup-order`` (doc/results/powerup.md).
    * - 27
      - CI took 2,120 s against its aim of 30 minutes, with four block
@@ -333,8 +333,9 @@ records made for the repairs.
        both sides at tt, ss_cold and ff_hot, no comparison decided otherwise.
        model_threshold, model_calibration and logic_bench in CI.
    * - 29
-     - At 1 MHz with mismatch a decision can repeat the last one. Ripple on
-       vdd drives the detector's capacitance through iin.
+     - With mismatch at 1 MHz a decision can repeat the last one, which the
+       bisection hides. Ripple on vdd drives the detector's capacitance
+       through iin.
      - medium
-     - 400 kHz is the stated start rate, and vdd must be quiet.
+     - The datasheet states 400 kHz and a quiet vdd.
      - Review runs, not kept.

@@ -395,16 +395,17 @@ before the step and the 24 after it were all 1. calib at the same point put
 the trimmed threshold at +1.14 nA. The comparator therefore kept its last
 decision across a 16 nA step at this point.
 
-Each fall of start kicks the mirror diode nodes with the sign of the decision
-just made, and the 0.5 us of reset at 1 MHz is too short for them to recover,
-so the next comparison still leans toward the last decision. On the one-row
-core both twins decided both levels right, but those runs had no mismatch.
-Review runs of the whole circuit at 1 MHz with the kit's mismatch, each level
-held three periods and judged on the third, decided iref plus and minus 8 nA
-wrong on some samples at tt and ff_hot. The same samples decided right at
-400 kHz. These review runs were not kept as records. calib's bisection still
-returns a threshold when it depends on the previous decision, so
-offset_trim_1mhz does not show the fault.
+On the one-row core both twins decided both levels right, but those runs had
+no mismatch. Review runs of the whole circuit at 1 MHz with the kit's
+mismatch, each level held three periods and judged on the third, decided
+iref plus and minus 8 nA wrong on some samples at tt and ff_hot. The worst of
+those samples decided iref plus and minus 1 nA right at 400 kHz. On one of
+them at tt, the kick that each fall of start puts on the mirror diode nodes,
+with the sign of the decision just made, had not died away when start rose
+0.5 us later, so the next comparison repeated the last decision. These review
+runs were not kept as records. calib's bisection still returns a threshold
+when it depends on the previous decision, so offset_trim_1mhz does not show
+the fault.
 
 Fix: no circuit change, and the kick is not cut. The datasheet gives 400 kHz
 as the start rate and says that 1 MHz is not supported.
